@@ -1,0 +1,57 @@
+# rx_frontend: build and test targets.
+#   make netlists   leaf netlists from the xschem schematics into build/
+#   make eye        the main job: PRBS7 eyes at typical for 30 and 300 uA, with a plot
+#   make test       what CI runs: unit tests, then signoff on each configuration
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS      := tia_core bias_tree out_buffer trim_dac
+NETLISTS   := $(CELLS:%=build/%.spice)
+XHOME      := $(CURDIR)/build/xschem_home
+
+.PHONY: netlists
+netlists: $(NETLISTS)
+
+# xschem needs a ~/.xschem; give it one of its own so an empty HOME works.
+build/%.spice: cells/%.sch
+	@mkdir -p build $(XHOME)/.xschem
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ---- Python for the project's own scripts and tests: a venv inside build/ ----
+VENV   := build/venv
+PY     := $(VENV)/bin/python
+PYPKGS := numpy pytest matplotlib
+
+.PHONY: setup
+setup: $(VENV)/.done
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(PYPKGS)
+	touch $@
+
+# ---- the main job: PRBS7 eyes at typical, 30 and 300 uA average ----
+EYE_RUNS := build/signoff/rx_frontend.sim.eye/spec/eye
+.PHONY: eye
+eye: setup netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/rx_frontend.toml eye --corner tt --at iavg=30u,300u
+	$(PY) tools/plot_eye.py --out docs/eye_tt.png \
+	  30u=$(EYE_RUNS)/tt_iavg_30u/eye.txt 300u=$(EYE_RUNS)/tt_iavg_300u/eye.txt
+
+# ---- tests: the project's own, then signoff on every configuration ----
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+.PHONY: test unit signoff
+test: unit signoff
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@cat signoff/pending
+
+unit: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup netlists
+	@set -e; for c in $(CONFIGS); do \
+	  echo "---- signoff run $$c"; \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$c; \
+	done

@@ -1,0 +1,81 @@
+* dark: supply power, untrimmed output offset and headroom of rx_frontend
+* Figures:
+*   power_mw   supply power of the macro (vdd only; the LA has its own supply),
+*              averaged over the second microsecond of a 2 us transient in the
+*              dark at trim code 0, mW
+*   offset_mv  v(outp,outn) averaged over the same window, untrimmed, mV
+* Headroom voltages of the stack, printed in the dark at code 0, then at
+* 300 uA average photocurrent at code 0 and at both full-scale codes (s = 1
+* and s = 0, magnitude 31); every printed value is judged:
+*   vds1_v     M1: v(dp) - v(in)
+*   vds_m2_v   M2: v(x), its drain under the cascode
+*   vds_mc2_v  Mc2: v(dn) - v(x)
+*   vds_tail_v each follower's tail: v(outp), v(outn)
+*   vsd_ib1_v, vsd_ib2_v  the PMOS sources of the floating mirrors: vdd - v(ib1), vdd - v(ib2)
+*   vds_irb1_v the nA sink of RB1's replica: v(irb1)
+*   vsd_irb2_v the nA source of RB2's replica: vdd - v(irb2)
+* DC levels come from transients, not from an operating point.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 iavg=0
+.param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0
+.include $ROOT/benchlib/frontend.spice
+Ipd 0 pd dc {iavg}
+.control
+set num_threads=1
+save vdd outp outn in xdut.dp xdut.dn xdut.xcore.x xdut.ib1 xdut.ib2 xdut.irb1 xdut.irb2 i(Vdd)
+tran 1n 2u
+meas tran idd avg i(Vdd) from=1u to=2u
+meas tran vsup avg v(vdd) from=1u to=2u
+meas tran voff avg par('v(outp)-v(outn)') from=1u to=2u
+let p_mw = -idd * vsup * 1e3
+let off_mv = voff * 1e3
+echo "power_mw = $&p_mw"
+echo "offset_mv = $&off_mv"
+* headroom: k = 0 dark at code 0 (the run above); k = 1 at 300 uA, code 0;
+* k = 2 at 300 uA, s = 1 and magnitude 31; k = 3 at 300 uA, s = 0, magnitude 31
+let k = 0
+let tend = 2u
+while k < 4
+  if k = 1
+    alterparam iavg=300u
+  end
+  if k = 2
+    alterparam tm0=1
+    alterparam tm1=1
+    alterparam tm2=1
+    alterparam tm3=1
+    alterparam tm4=1
+    alterparam ts=1
+  end
+  if k = 3
+    alterparam ts=0
+  end
+  if k > 0
+    set kk = "$&k"
+    reset
+    tran 1n 300n
+    let tend = 300n
+    let k = $kk
+  end
+  meas tran hv1 find par('v(xdut.dp)-v(in)') at=$&tend
+  meas tran hv2 find v(xdut.xcore.x) at=$&tend
+  meas tran hvc find par('v(xdut.dn)-v(xdut.xcore.x)') at=$&tend
+  meas tran htp find v(outp) at=$&tend
+  meas tran htn find v(outn) at=$&tend
+  meas tran hib1 find par('v(vdd)-v(xdut.ib1)') at=$&tend
+  meas tran hib2 find par('v(vdd)-v(xdut.ib2)') at=$&tend
+  meas tran hrb1 find v(xdut.irb1) at=$&tend
+  meas tran hrb2 find par('v(vdd)-v(xdut.irb2)') at=$&tend
+  echo "vds1_v = $&hv1"
+  echo "vds_m2_v = $&hv2"
+  echo "vds_mc2_v = $&hvc"
+  echo "vds_tail_v = $&htp"
+  echo "vds_tail_v = $&htn"
+  echo "vsd_ib1_v = $&hib1"
+  echo "vsd_ib2_v = $&hib2"
+  echo "vds_irb1_v = $&hrb1"
+  echo "vsd_irb2_v = $&hrb2"
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,20 @@
+* rx_frontend: the hard macro's top level (hand-written SPICE).
+* One photodiode input `in`, differential source-follower outputs outp/outn,
+* the bench's 20 uA reference `iref`, and the six static trim pins m0..m4, s.
+* Leaf cells (xschem): tia_core, bias_tree, out_buffer (twice), trim_dac.
+* Signal sign: more light raises `in`, lowers M1's current (dp rises) and,
+* through Cc1, raises M2's gate (dn falls): v(outp,outn) rises with light.
+.subckt rx_frontend in outp outn iref m0 m1 m2 m3 m4 s vdd vss
+Xcore in dp dn ib1 ib2 irb1 irb2 vcas vdd vss tia_core
+Xbias iref ib1 ib2 irb1 irb2 vcas vbn_buf vbn_dac vdd vss bias_tree
+Xbufp dp outp vbn_buf vdd vss out_buffer
+Xbufn dn outn vbn_buf vdd vss out_buffer
+Xdac dp dn m0 m1 m2 m3 m4 s vbn_dac vdd vss trim_dac
+* wire loads (estimate) between the blocks: about 30 um of metal 2 at each
+* load node, core to follower and DAC; 60 um for each bias line
+CWdp  dp  vss 5f
+CWdn  dn  vss 5f
+CWib1 ib1 vss 8f
+CWib2 ib2 vss 8f
+CWvcas vcas vss 8f
+.ends rx_frontend
