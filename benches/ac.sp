@@ -5,6 +5,7 @@
 *   f_hi_mhz  upper -3 dB frequency relative to the 10 MHz value, MHz
 *   f_lo_khz  lower -3 dB frequency relative to the 10 MHz value, kHz
 *   vcm_v     the outputs' common mode (v(outp) + v(outn)) / 2, V
+* |Zt| in dBohm against frequency goes to zt_30u.txt and zt_300u.txt (wrdata).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 iavg=30u
 .param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0
@@ -19,13 +20,15 @@ op
 let vcm = (v(outp) + v(outn)) / 2
 set vcm_30 = "$&vcm"
 ac dec 20 100 10g
-meas ac zt find vdb(outp,outn) at=10meg
+let zdb = db(v(outp) - v(outn))
+meas ac zt find zdb at=10meg
 let lvl = zt - 3
-meas ac fhi when vdb(outp,outn)=$&lvl fall=last
-meas ac flo when vdb(outp,outn)=$&lvl rise=1
+meas ac fhi when zdb=$&lvl fall=last
+meas ac flo when zdb=$&lvl rise=1
 let fhi_mhz = fhi / 1e6
 let flo_khz = flo / 1e3
 set zt_30 = "$&zt"
+wrdata zt_30u.txt zdb
 set fhi_30 = "$&fhi_mhz"
 set flo_30 = "$&flo_khz"
 alterparam iavg=300u
@@ -34,13 +37,15 @@ op
 let vcm = (v(outp) + v(outn)) / 2
 set vcm_300 = "$&vcm"
 ac dec 20 100 10g
-meas ac zt find vdb(outp,outn) at=10meg
+let zdb = db(v(outp) - v(outn))
+meas ac zt find zdb at=10meg
 let lvl = zt - 3
-meas ac fhi when vdb(outp,outn)=$&lvl fall=last
-meas ac flo when vdb(outp,outn)=$&lvl rise=1
+meas ac fhi when zdb=$&lvl fall=last
+meas ac flo when zdb=$&lvl rise=1
 let fhi_mhz = fhi / 1e6
 let flo_khz = flo / 1e3
 set zt_300 = "$&zt"
+wrdata zt_300u.txt zdb
 set fhi_300 = "$&fhi_mhz"
 set flo_300 = "$&flo_khz"
 echo "zt_db = $zt_30"

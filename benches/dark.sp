@@ -26,7 +26,8 @@ save vdd outp outn in xdut.dp xdut.dn xdut.xcore.x xdut.ib1 xdut.ib2 xdut.irb1 x
 tran 1n 2u
 meas tran idd avg i(Vdd) from=1u to=2u
 meas tran vsup avg v(vdd) from=1u to=2u
-meas tran voff avg par('v(outp)-v(outn)') from=1u to=2u
+let vod = v(outp) - v(outn)
+meas tran voff avg vod from=1u to=2u
 let p_mw = -idd * vsup * 1e3
 let off_mv = voff * 1e3
 echo "power_mw = $&p_mw"
@@ -57,15 +58,20 @@ while k < 4
     let tend = 300n
     let k = $kk
   end
-  meas tran hv1 find par('v(xdut.dp)-v(in)') at=$&tend
+  let d_v1 = v(xdut.dp) - v(in)
+  let d_vc = v(xdut.dn) - v(xdut.xcore.x)
+  let d_ib1 = v(vdd) - v(xdut.ib1)
+  let d_ib2 = v(vdd) - v(xdut.ib2)
+  let d_rb2 = v(vdd) - v(xdut.irb2)
+  meas tran hv1 find d_v1 at=$&tend
   meas tran hv2 find v(xdut.xcore.x) at=$&tend
-  meas tran hvc find par('v(xdut.dn)-v(xdut.xcore.x)') at=$&tend
+  meas tran hvc find d_vc at=$&tend
   meas tran htp find v(outp) at=$&tend
   meas tran htn find v(outn) at=$&tend
-  meas tran hib1 find par('v(vdd)-v(xdut.ib1)') at=$&tend
-  meas tran hib2 find par('v(vdd)-v(xdut.ib2)') at=$&tend
+  meas tran hib1 find d_ib1 at=$&tend
+  meas tran hib2 find d_ib2 at=$&tend
   meas tran hrb1 find v(xdut.irb1) at=$&tend
-  meas tran hrb2 find par('v(vdd)-v(xdut.irb2)') at=$&tend
+  meas tran hrb2 find d_rb2 at=$&tend
   echo "vds1_v = $&hv1"
   echo "vds_m2_v = $&hv2"
   echo "vds_mc2_v = $&hvc"

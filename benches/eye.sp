@@ -12,7 +12,7 @@
 .param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0
 .include $ROOT/benchlib/frontend.spice
 .include $ROOT/tests/cases/prbs7_pwl.spice
-Bpd 0 pd i = {2*iavg/(er+1)} * (1 + {er-1} * v(pat))
+Bpd 0 pd i = 2*iavg/(er+1) * (1 + (er-1)*v(pat))
 Rpat pat 0 1meg
 .control
 set num_threads=1
@@ -20,7 +20,8 @@ save outp outn
 tran 5p 308.8n 0 10p
 let vd = v(outp) - v(outn)
 wrdata eye.txt vd
-meas tran vcm avg par('(v(outp)+v(outn))/2') from=203.2n to=304.8n
+let vc = (v(outp) + v(outn)) / 2
+meas tran vcm avg vc from=203.2n to=304.8n
 echo "vcm_v = $&vcm"
 .endc
 .end

@@ -1,0 +1,460 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias_tree: every bias of the front end mirrored from iref (20 uA); no loop, no start-up} 0 -560 0 0 0.3 0.3 {}
+T {Ratios: every ratioed MOSFET is at least 8 um wide in total (one model bin) with equal finger widths, so a ratio is an nf ratio.} 0 -520 0 0 0.15 0.15 {}
+T {ib1/ib2: low-voltage cascode mirror; Rcb sets the main devices Vsd (about 0.16 V), so ib1 works down to 0.37 V total Vsd.} 0 -500 0 0 0.15 0.15 {}
+T {Tree current about 0.10 mA including iref and the vcas stack; ib1, ib2, irb2 are delivered to the pins.} 0 -480 0 0 0.15 0.15 {}
+C {devices/iopin.sym} 0 -420 0 0 {name=p1 lab=iref}
+C {devices/iopin.sym} 130 -420 0 0 {name=p2 lab=ib1}
+C {devices/iopin.sym} 260 -420 0 0 {name=p3 lab=ib2}
+C {devices/iopin.sym} 390 -420 0 0 {name=p4 lab=irb1}
+C {devices/iopin.sym} 520 -420 0 0 {name=p5 lab=irb2}
+C {devices/iopin.sym} 650 -420 0 0 {name=p6 lab=vcas}
+C {devices/iopin.sym} 780 -420 0 0 {name=p7 lab=vbn_buf}
+C {devices/iopin.sym} 910 -420 0 0 {name=p8 lab=vbn_dac}
+C {devices/iopin.sym} 1040 -420 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} 1170 -420 0 0 {name=p10 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MN0
+W=16
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -230 2 0 {name=l1 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 80 -200 0 0 {name=l2 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 120 -170 2 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 -200 2 0 {name=l4 sig_type=std_logic lab=vss}
+T {MN0 16/1 nf=8: iref diode, 20 uA = 2.5 uA a finger, moderate inversion, Vgs about 0.6 V} 80 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -200 0 0 {name=MNp
+W=16
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 -230 2 0 {name=l5 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 600 -200 0 0 {name=l6 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 640 -170 2 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -200 2 0 {name=l8 sig_type=std_logic lab=vss}
+T {MNp 16/1 nf=8: 1:1, 20 uA through the PMOS reference and Rcb} 600 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -200 0 0 {name=MNv2
+W=16
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 -230 2 0 {name=l9 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 1120 -200 0 0 {name=l10 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 1160 -170 2 0 {name=l11 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 1160 -200 2 0 {name=l12 sig_type=std_logic lab=vss}
+T {MNv2 16/0.5 nf=4: upper diode of the vcas stack, about 10 uA, source on vmid (its body effect is Mc2's)} 1120 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -200 0 0 {name=MNv1
+W=16
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -230 2 0 {name=l9v sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 2180 -200 0 0 {name=l10v sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 2220 -170 2 0 {name=l11v sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 -200 2 0 {name=l12v sig_type=std_logic lab=vss}
+T {MNv1 16/0.5 nf=4: lower diode of the vcas stack; two Vgs falling about 1.2 mV/C follow the cascode gate that zeroes the dark offset (it falls 1.6 mV/C)} 2180 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 -200 0 0 {name=MN1u
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 -230 2 0 {name=l13 sig_type=std_logic lab=vp1u}
+C {devices/lab_pin.sym} 1640 -200 0 0 {name=l14 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1680 -170 2 0 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 -200 2 0 {name=l16 sig_type=std_logic lab=vss}
+T {MN1u 1/1: about 1.1 uA for the nA branch (a single narrow finger: ratio good to about 20 pct)} 1640 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPr
+W=32
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 130 2 0 {name=l17 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l18 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 120 70 2 0 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 100 2 0 {name=l20 sig_type=std_logic lab=vdd}
+T {MPr 32/0.5 nf=8: PMOS reference, 20 uA, 4 um fingers so Vsg stays near 1.0 V; gate on the cascode drain so its Vsd copies the outputs} 80 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=MPcr
+W=32
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 130 2 0 {name=l21 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 600 100 0 0 {name=l22 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 640 70 2 0 {name=l23 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 640 100 2 0 {name=l24 sig_type=std_logic lab=vdd}
+T {MPcr 32/0.5 nf=8: reference cascode, same density as the output cascodes} 600 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_po.sym} 1140 100 0 0 {name=Rcb
+W=0.5
+L=90
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1140 70 2 0 {name=l25 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1140 130 2 0 {name=l26 sig_type=std_logic lab=vpc}
+T {Rcb 0.5/90 poly, about 10 kohm: 20 uA x R sets the main devices Vsd near 0.17 V} 1120 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 100 0 0 {name=MP1
+W=192
+L=0.5
+nf=48
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 130 2 0 {name=l27 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 1640 100 0 0 {name=l28 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1680 70 2 0 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 100 2 0 {name=l30 sig_type=std_logic lab=vdd}
+T {MP1 192/0.5 nf=48: 6x MPr, ib1 = 120 uA} 1640 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MPc1
+W=192
+L=0.5
+nf=48
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 430 2 0 {name=l31 sig_type=std_logic lab=ib1}
+C {devices/lab_pin.sym} 80 400 0 0 {name=l32 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 120 370 2 0 {name=l33 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 120 400 2 0 {name=l34 sig_type=std_logic lab=vdd}
+T {MPc1 192/0.5 nf=48: cascode, Vdsat about 0.1 V, holds ib1 to ib2 within 0.5 pct over 0.5 V of pin difference} 80 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 400 0 0 {name=MP2
+W=192
+L=0.5
+nf=48
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 430 2 0 {name=l35 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 600 400 0 0 {name=l36 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 640 370 2 0 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 640 400 2 0 {name=l38 sig_type=std_logic lab=vdd}
+T {MP2 192/0.5 nf=48: 6x MPr, ib2 = 120 uA} 600 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 400 0 0 {name=MPc2
+W=192
+L=0.5
+nf=48
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 430 2 0 {name=l39 sig_type=std_logic lab=ib2}
+C {devices/lab_pin.sym} 1120 400 0 0 {name=l40 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 1160 370 2 0 {name=l41 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1160 400 2 0 {name=l42 sig_type=std_logic lab=vdd}
+T {MPc2 192/0.5 nf=48: cascode, same as MPc1} 1120 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 400 0 0 {name=MPb
+W=64
+L=0.5
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 430 2 0 {name=l43 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 1640 400 0 0 {name=l44 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1680 370 2 0 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 400 2 0 {name=l46 sig_type=std_logic lab=vdd}
+T {MPb 64/0.5 nf=16: 2x MPr, 40 uA into the vbn_buf diode} 1640 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 700 0 0 {name=MPcb
+W=64
+L=0.5
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 730 2 0 {name=l47 sig_type=std_logic lab=vbn_buf}
+C {devices/lab_pin.sym} 80 700 0 0 {name=l48 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 120 670 2 0 {name=l49 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 120 700 2 0 {name=l50 sig_type=std_logic lab=vdd}
+T {MPcb 64/0.5 nf=16: cascode} 80 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 700 0 0 {name=MNb
+W=8
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 670 2 0 {name=l51 sig_type=std_logic lab=vbn_buf}
+C {devices/lab_pin.sym} 600 700 0 0 {name=l52 sig_type=std_logic lab=vbn_buf}
+C {devices/lab_pin.sym} 640 730 2 0 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 700 2 0 {name=l54 sig_type=std_logic lab=vss}
+T {MNb 8/0.5 nf=4: vbn_buf diode, 40 uA; the follower tail 100/0.5 nf=50 takes 12.5x = 0.5 mA} 600 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 700 0 0 {name=MPd
+W=16
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 730 2 0 {name=l55 sig_type=std_logic lab=xd}
+C {devices/lab_pin.sym} 1120 700 0 0 {name=l56 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1160 670 2 0 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1160 700 2 0 {name=l58 sig_type=std_logic lab=vdd}
+T {MPd 16/0.5 nf=4: 1:2, 10 uA into the vbn_dac diode} 1120 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 700 0 0 {name=MPcd
+W=16
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 730 2 0 {name=l59 sig_type=std_logic lab=vbn_dac}
+C {devices/lab_pin.sym} 1640 700 0 0 {name=l60 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 1680 670 2 0 {name=l61 sig_type=std_logic lab=xd}
+C {devices/lab_pin.sym} 1680 700 2 0 {name=l62 sig_type=std_logic lab=vdd}
+T {MPcd 16/0.5 nf=4: cascode} 1640 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1000 0 0 {name=MNd
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 970 2 0 {name=l63 sig_type=std_logic lab=vbn_dac}
+C {devices/lab_pin.sym} 80 1000 0 0 {name=l64 sig_type=std_logic lab=vbn_dac}
+C {devices/lab_pin.sym} 120 1030 2 0 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 1000 2 0 {name=l66 sig_type=std_logic lab=vss}
+T {MNd 4/1 nf=1: vbn_dac diode, fixed by the trim DAC contract, 10 uA} 80 1050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_po.sym} 620 1000 0 0 {name=Rc
+W=0.5
+L=368
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 620 970 2 0 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 1030 2 0 {name=l68 sig_type=std_logic lab=vcas}
+T {Rc 0.5/368 poly, about 40 kohm from vdd into the diode stack: the stack current, so vcas, rises with vdd as the offset-zeroing vcas does (about 0.3 V/V); res corner high lowers it as the slow corner needs} 600 1050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1000 0 0 {name=Cc model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 970 2 0 {name=l69 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 1140 1030 2 0 {name=l70 sig_type=std_logic lab=vss}
+T {Cc 16x16 MIM, 0.52 pF: keeps the cascode gate AC-quiet} 1120 1050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 1000 0 0 {name=MP1u
+W=24
+L=2
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 1030 2 0 {name=l71 sig_type=std_logic lab=vp1u}
+C {devices/lab_pin.sym} 1640 1000 0 0 {name=l72 sig_type=std_logic lab=vp1u}
+C {devices/lab_pin.sym} 1680 970 2 0 {name=l73 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 1000 2 0 {name=l74 sig_type=std_logic lab=vdd}
+T {MP1u 24/2 nf=12: 1.1 uA PMOS diode in weak inversion; the 1/16 unit then gives about 12 nA} 1640 1050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1300 0 0 {name=MP1m
+W=24
+L=2
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1330 2 0 {name=l75 sig_type=std_logic lab=nsub}
+C {devices/lab_pin.sym} 80 1300 0 0 {name=l76 sig_type=std_logic lab=vp1u}
+C {devices/lab_pin.sym} 120 1270 2 0 {name=l77 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 1300 2 0 {name=l78 sig_type=std_logic lab=vdd}
+T {MP1m 24/2 nf=12: copies 1 uA into the NMOS diode MN1d} 80 1350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1300 0 0 {name=MN1d
+W=16
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 1270 2 0 {name=l79 sig_type=std_logic lab=nsub}
+C {devices/lab_pin.sym} 600 1300 0 0 {name=l80 sig_type=std_logic lab=nsub}
+C {devices/lab_pin.sym} 640 1330 2 0 {name=l81 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 1300 2 0 {name=l82 sig_type=std_logic lab=vss}
+T {MN1d 16/2 nf=8: 1.1 uA NMOS diode in weak inversion; the 1/16 unit then gives about 11 nA} 600 1350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 1300 0 0 {name=MNrb1
+W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 1270 2 0 {name=l83 sig_type=std_logic lab=irb1}
+C {devices/lab_pin.sym} 1120 1300 0 0 {name=l84 sig_type=std_logic lab=nsub}
+C {devices/lab_pin.sym} 1160 1330 2 0 {name=l85 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1160 1300 2 0 {name=l86 sig_type=std_logic lab=vss}
+T {MNrb1 1/16: irb1 unit, 10 nA; L=32 for 5 nA, repeat the unit for 20 or 30 nA; saturated above 0.1 V} 1120 1350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 1300 0 0 {name=MPrb2
+W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 1330 2 0 {name=l87 sig_type=std_logic lab=irb2}
+C {devices/lab_pin.sym} 1640 1300 0 0 {name=l88 sig_type=std_logic lab=vp1u}
+C {devices/lab_pin.sym} 1680 1270 2 0 {name=l89 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 1300 2 0 {name=l90 sig_type=std_logic lab=vdd}
+T {MPrb2 1/16: irb2 unit, 10 nA; same rule as MNrb1; needs only about 0.1 V Vsd} 1640 1350 0 0 0.15 0.15 {}

@@ -1,0 +1,259 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 40 -800 0 0 {name=p1 lab=in}
+C {devices/iopin.sym} 40 -760 0 0 {name=p2 lab=dp}
+C {devices/iopin.sym} 40 -720 0 0 {name=p3 lab=dn}
+C {devices/iopin.sym} 40 -680 0 0 {name=p4 lab=ib1}
+C {devices/iopin.sym} 40 -640 0 0 {name=p5 lab=ib2}
+C {devices/iopin.sym} 40 -600 0 0 {name=p6 lab=irb1}
+C {devices/iopin.sym} 40 -560 0 0 {name=p7 lab=irb2}
+C {devices/iopin.sym} 40 -520 0 0 {name=p8 lab=vcas}
+C {devices/iopin.sym} 40 -480 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} 40 -440 0 0 {name=p10 lab=vss}
+T {tia_core: gm-boosted common-gate (M1) / cascoded common-source (M2) input core; floating-mirror bias through subthreshold MOS resistors RB1, RB2} 40 -880 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -760 0 0 {name=M1
+L=0.25
+W=95
+nf=19
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -790 0 1 {name=l1 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 280 -760 0 0 {name=l2 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 320 -730 0 1 {name=l3 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 320 -760 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {M1 95/0.25 nf=19: common gate, gm+gmb about 11 mS at 0.6 mA (gm/Id about 16); L 0.25 cuts DIBL so I1 stays 0.56-0.64 mA over supply and photocurrent; 19 fingers to M0 4 (4.75:1) give 0.6 mA at its Vds, 0.25 V above Vgs0} 390 -780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -620 0 0 {name=M0
+L=0.25
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -650 0 1 {name=l5 sig_type=std_logic lab=ib1}
+C {devices/lab_pin.sym} 280 -620 0 0 {name=l6 sig_type=std_logic lab=ib1}
+C {devices/lab_pin.sym} 320 -590 0 1 {name=l7 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 320 -620 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {M0 20/0.25 nf=4: diode of the floating mirror, 120 uA, same L and 5 um fingers as M1} 390 -640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_po.sym} 300 -480 0 0 {name=Rs
+W=2
+L=16.1
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 -510 0 1 {name=l9 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 300 -450 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {Rs 2/16.1 (400 ohm): V(in) 0.29 V dark, 0.41 V at 300 uA; 1/Rs is 2.5 mS of the 14 mS input conductance; W 2 carries 1 mA} 390 -500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_po.sym} 300 -340 0 0 {name=RD1
+W=2
+L=31.5
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 -370 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 -310 0 1 {name=l12 sig_type=std_logic lab=dp}
+T {RD1 2/31.5 (780 ohm): gain against the dp pole (780 ohm x 92 fF, 2.2 GHz); 0.47 V drop} 390 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_po.sym} 300 -200 0 0 {name=RD2
+W=2
+L=31.5
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 -230 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 -170 0 1 {name=l14 sig_type=std_logic lab=dn}
+T {RD2 2/31.5: equal to RD1 so the dark offset is set by I1 - I2 only} 390 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -60 0 0 {name=Cc1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -90 0 1 {name=l15 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 300 -30 0 1 {name=l16 sig_type=std_logic lab=in}
+T {Cc1 31.5x31.5 MIM (2.0 pF): couples in to g2, A = Cc/(Cc+Cp) = 0.91; bottom plate on in keeps its parasitic off g2} 390 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 80 0 0 {name=Cc2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 50 0 1 {name=l17 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 300 110 0 1 {name=l18 sig_type=std_logic lab=vss}
+T {Cc2 31.5x31.5 MIM (2.0 pF): AC ground of the M1 gate above f_lo; bottom plate on vss} 390 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -760 0 0 {name=M2
+L=0.17
+W=110
+nf=22
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -790 0 1 {name=l19 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1380 -760 0 0 {name=l20 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 1420 -730 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 -760 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {M2 110/0.17 nf=22: common source, gm about 10 mS at 0.6 mA; 22 fingers to M3 4 (5.5:1) give I2 = I1 at Vds2 about 0.55 V, below Vgs3, so vcas sits 0.4 V under vdd; L 0.17 keeps Cp at 0.19 pF} 1490 -780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -620 0 0 {name=Mc2
+L=0.15
+W=60
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -650 0 1 {name=l23 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1380 -620 0 0 {name=l24 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 1420 -590 0 1 {name=l25 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1420 -620 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {Mc2 60/0.15 nf=12: cascode, hides Cgd2 (Miller) and ro2; minimum L, 60 um: wider lowers its Vgs but its Cgs and Csb on x cost bandwidth} 1490 -640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -480 0 0 {name=M3
+L=0.17
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -510 0 1 {name=l27 sig_type=std_logic lab=ib2}
+C {devices/lab_pin.sym} 1380 -480 0 0 {name=l28 sig_type=std_logic lab=ib2}
+C {devices/lab_pin.sym} 1420 -450 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 -480 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {M3 20/0.17 nf=4: diode of the M2 mirror, 120 uA, same L and 5 um fingers as M2} 1490 -500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -340 0 0 {name=MRB1
+L=0.5
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -310 0 1 {name=l31 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 1380 -340 0 0 {name=l32 sig_type=std_logic lab=irb1}
+C {devices/lab_pin.sym} 1420 -370 0 1 {name=l33 sig_type=std_logic lab=ib1}
+C {devices/lab_pin.sym} 1420 -340 0 1 {name=l34 sig_type=std_logic lab=ib1}
+T {MRB1 3/0.5: RB1, subthreshold PMOS resistor in its own n-well on ib1 (g0); 1.6 MOhm at 20 nA; W 3 L 0.5 lowers its Vt so irb1 stays 0.29 V or more above vss} 1490 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MRB1R
+L=0.5
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -170 0 1 {name=l35 sig_type=std_logic lab=irb1}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l36 sig_type=std_logic lab=irb1}
+C {devices/lab_pin.sym} 1420 -230 0 1 {name=l37 sig_type=std_logic lab=ib1}
+C {devices/lab_pin.sym} 1420 -200 0 1 {name=l38 sig_type=std_logic lab=ib1}
+T {MRB1R 3/0.5: replica diode of RB1, same size, same well; its nA returns to ib1, not through RB1} 1490 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -60 0 0 {name=MRB2
+L=0.5
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -90 0 1 {name=l39 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 1380 -60 0 0 {name=l40 sig_type=std_logic lab=irb2}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l41 sig_type=std_logic lab=ib2}
+C {devices/lab_pin.sym} 1420 -60 0 1 {name=l42 sig_type=std_logic lab=vss}
+T {MRB2 3/0.5: RB2, subthreshold NMOS resistor from g3 (ib2) to g2; 1.6 MOhm at 20 nA, f_lo about 10 kHz with Cc1 + Cp} 1490 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 80 0 0 {name=MRB2R
+L=0.5
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 50 0 1 {name=l43 sig_type=std_logic lab=irb2}
+C {devices/lab_pin.sym} 1380 80 0 0 {name=l44 sig_type=std_logic lab=irb2}
+C {devices/lab_pin.sym} 1420 110 0 1 {name=l45 sig_type=std_logic lab=ib2}
+C {devices/lab_pin.sym} 1420 80 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {MRB2R 3/0.5: replica diode of RB2, same size; its nA returns to ib2; irb2 stays 0.17 V or more below vdd} 1490 60 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2500 -760 0 0 {name=CW_in
+m=1
+value=40f}
+C {devices/lab_pin.sym} 2500 -790 0 1 {name=l47 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 2500 -730 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {wire load (estimate): routing and the Cc1 bottom plate to substrate} 2560 -770 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2500 -640 0 0 {name=CW_dp
+m=1
+value=10f}
+C {devices/lab_pin.sym} 2500 -670 0 1 {name=l49 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 2500 -610 0 1 {name=l50 sig_type=std_logic lab=vss}
+T {wire load (estimate)} 2560 -650 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2500 -520 0 0 {name=CW_dn
+m=1
+value=10f}
+C {devices/lab_pin.sym} 2500 -550 0 1 {name=l51 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 2500 -490 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {wire load (estimate)} 2560 -530 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2500 -400 0 0 {name=CW_g1
+m=1
+value=10f}
+C {devices/lab_pin.sym} 2500 -430 0 1 {name=l53 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 2500 -370 0 1 {name=l54 sig_type=std_logic lab=vss}
+T {wire load (estimate)} 2560 -410 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2500 -280 0 0 {name=CW_g2
+m=1
+value=10f}
+C {devices/lab_pin.sym} 2500 -310 0 1 {name=l55 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 2500 -250 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {wire load (estimate)} 2560 -290 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2500 -160 0 0 {name=CW_x
+m=1
+value=10f}
+C {devices/lab_pin.sym} 2500 -190 0 1 {name=l57 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2500 -130 0 1 {name=l58 sig_type=std_logic lab=vss}
+T {wire load (estimate)} 2560 -170 0 0 0.15 0.15 {}

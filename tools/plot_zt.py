@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""|Zt| against frequency from the ac bench's zt_*.txt files, for the datasheet.
+
+Usage: plot_zt.py --out docs/zt_tt.png LABEL=zt.txt [LABEL=zt.txt ...]
+Each file is ngspice wrdata of db(v(outp) - v(outn)) for a unit photocurrent:
+frequency and |Zt| in dBohm.
+"""
+import argparse
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--title", default="rx_frontend, schematic: |Zt| = |v(outp,outn) / i_pd|")
+    ap.add_argument("curves", nargs="+", help="LABEL=path")
+    a = ap.parse_args(argv)
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    for item in a.curves:
+        label, path = item.split("=", 1)
+        d = np.loadtxt(path)
+        if d.ndim != 2 or d.shape[1] < 2 or len(d) < 10:
+            raise SystemExit(f"{path}: not a two-column frequency response")
+        ax.semilogx(d[:, 0], d[:, 1], label=label)
+    ax.axhline(56, color="0.4", lw=0.6, ls="--", label="56 dBohm limit")
+    ax.axvline(700e6, color="0.6", lw=0.6, ls=":", label="700 MHz")
+    ax.set_xlim(100, 10e9)
+    ax.set_ylim(20, 70)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("|Zt| (dBohm)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    ax.set_title(a.title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(a.out, dpi=90)
+
+
+if __name__ == "__main__":
+    main()
