@@ -46,7 +46,7 @@ AC_RUNS := build/signoff/rx_frontend.sim.ac/spec/ac
 plots: eye
 	@for c in tt ss_hot ff_cold; do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/rx_frontend.toml ac --corner $$c --samples 0 || exit 1; \
-	  cp $(AC_RUNS)/$$c/zt_30u.txt build/zt_$$c.txt; \
+	  cp $(AC_RUNS)/$$c/zt_00-30u.txt build/zt_$$c.txt; \
 	done
 	$(PY) tools/plot_zt.py --out docs/zt_corners.png \
 	  "tt 30 uA=build/zt_tt.txt" "ss_hot 30 uA=build/zt_ss_hot.txt" "ff_cold 30 uA=build/zt_ff_cold.txt"

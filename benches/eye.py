@@ -40,7 +40,8 @@ def read_bits(path):
     path = Path(path)
     if not path.is_file():
         raise EyeError(f"pattern file {path} is missing")
-    text = "".join(path.read_text().split())
+    lines = [ln for ln in path.read_text().splitlines() if not ln.lstrip().startswith("#")]
+    text = "".join("".join(lines).split())
     if not text or set(text) - {"0", "1"}:
         raise EyeError(f"pattern file {path} holds something other than 0s and 1s")
     bits = np.array([int(c) for c in text], dtype=int)

@@ -292,7 +292,7 @@ C {devices/lab_pin.sym} 640 670 2 0 {name=l51 sig_type=std_logic lab=vbn_buf}
 C {devices/lab_pin.sym} 600 700 0 0 {name=l52 sig_type=std_logic lab=vbn_buf}
 C {devices/lab_pin.sym} 640 730 2 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 700 2 0 {name=l54 sig_type=std_logic lab=vss}
-T {MNb 8/0.5 nf=4: vbn_buf diode, 40 uA; the follower tail 100/0.5 nf=50 takes 12.5x = 0.5 mA} 600 750 0 0 0.15 0.15 {}
+T {MNb 8/0.5 nf=4: vbn_buf diode, 40 uA; each follower tail 80/0.5 nf=40 takes 10x = 0.4 mA} 600 750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 700 0 0 {name=MPd
 W=16
 L=0.5
@@ -458,3 +458,21 @@ C {devices/lab_pin.sym} 1640 1300 0 0 {name=l88 sig_type=std_logic lab=vp1u}
 C {devices/lab_pin.sym} 1680 1270 2 0 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 1300 2 0 {name=l90 sig_type=std_logic lab=vdd}
 T {MPrb2 1/16: irb2 unit, 10 nA; same rule as MNrb1; needs only about 0.1 V Vsd} 1640 1350 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2700 1000 0 0 {name=CW_vbn_buf
+m=1
+value=20f}
+C {devices/lab_pin.sym} 2700 970 0 1 {name=lw1 sig_type=std_logic lab=vbn_buf}
+C {devices/lab_pin.sym} 2700 1030 0 1 {name=lw2 sig_type=std_logic lab=vss}
+T {wire load (estimate): the tail gate line to both followers, about 150 um} 2740 990 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2700 1200 0 0 {name=CW_irb1
+m=1
+value=10f}
+C {devices/lab_pin.sym} 2700 1170 0 1 {name=lw3 sig_type=std_logic lab=irb1}
+C {devices/lab_pin.sym} 2700 1230 0 1 {name=lw4 sig_type=std_logic lab=vss}
+T {wire load (estimate): the nA line to the core's RB1 replica} 2740 1190 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2700 1400 0 0 {name=CW_irb2
+m=1
+value=10f}
+C {devices/lab_pin.sym} 2700 1370 0 1 {name=lw5 sig_type=std_logic lab=irb2}
+C {devices/lab_pin.sym} 2700 1430 0 1 {name=lw6 sig_type=std_logic lab=vss}
+T {wire load (estimate): the nA line to the core's RB2 replica} 2740 1390 0 0 0.15 0.15 {}

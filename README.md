@@ -40,47 +40,60 @@ Every figure below is from the schematic (no layout is drawn yet), from the
 run `signoff run signoff/rx_frontend.toml` of 2026-12-22 on this tree, at the
 five corners tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, 0 / 100 C, res
 and cap high), ff_cold and ff_hot (ff, 1.98 V, 0 / 100 C, res and cap low).
-`ac` and `noise` run at 30 uA and at 300 uA average photocurrent and every
-printed value is judged, so a row holds the worse of the two. The worst value
-is the one over all corners (and mismatch samples where the row has them).
+`ac` and `noise` run at 30 uA and at 300 uA average photocurrent, each at trim
+code 0 and at full scale with either sign, and every printed value is judged,
+so a row holds the worst of those cases. The worst value is the one over all
+corners (and mismatch samples where the row has them).
 
 | row | limit | worst | where | best | state |
 |---|---|---|---|---|---|
-| Differential transimpedance at 10 MHz | >= 56 dBohm | 58.67 dBohm | ff_cold | 62.46 | met, schematic |
-| ... in 30 mismatch samples, ss_cold and ss_hot | >= 56 dBohm | 61.44 dBohm | ss_cold sample 10 | 62.82 | met, schematic |
-| Upper -3 dB bandwidth | >= 700 MHz | 967 MHz | ss_hot, 300 uA | 1670 | met, schematic |
-| Lower -3 dB corner | <= 1000 kHz | 7.6 kHz | ff_hot | 3.8 | met, schematic |
-| Input-referred noise, 10 kHz to 1 GHz | <= 1.2 uArms | 0.66 uArms | ff_hot | 0.53 | met, schematic |
+| Differential transimpedance at 10 MHz | >= 56 dBohm | 58.61 dBohm | ff_cold | 62.53 | met, schematic |
+| ... in 30 mismatch samples, ss_cold and ss_hot | >= 56 dBohm | 61.35 dBohm | ss_cold sample 10 | 62.91 | met, schematic |
+| Upper -3 dB bandwidth | >= 700 MHz | 901 MHz | ss_hot, 300 uA, full-scale code | 1633 | met, schematic |
+| Lower -3 dB corner | <= 1000 kHz | 7.7 kHz | ff_hot | 3.8 | met, schematic |
+| Input-referred noise, 10 kHz to 1 GHz | <= 1.2 uArms | 0.81 uArms | ff_hot, full-scale code | 0.53 | met, schematic |
 | PRBS7 eye at 50 uA peak-to-peak (37.5 uA average) | >= 18 mV | 42.5 mV | ff_cold | 64.4 | met, schematic |
 | PRBS7 eye at 300 uA average | open | 344 mV | ff_cold | 504 | met, schematic |
 | PRBS7 eye at 30 uA average, typical (first milestone) | open | 41.6 mV | tt | | met, schematic |
-| Power, typical 1.8 V | <= 12 mW | 5.00 mW | tt | | met, schematic |
+| Power, typical 1.8 V | <= 12 mW | 4.58 mW | tt | | met, schematic |
 | Output offset after trim | <= 5 mV | | | | pending: the trim procedure is not built |
 | Model agrees with transistors at 10 MHz | <= 0.5 dB | | | | pending: the model is not built |
 | Sensitivity at BER 1e-12 (stretch) | <= -18 dBm | | | | not measured: the model is not built |
+
+At trim code 0 the noise is 0.53 to 0.66 uArms; the trim units switched onto a
+load node add up to 0.15 uArms (tt 0.60 at code 0, 0.73 at full scale).
 
 The project's own rows (budgets that guard the design review's fixes), from
 the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| outputs' common mode | 0.3 to 1.05 V | 0.376 V low, 0.903 V high | ss_hot, ff_cold |
+| outputs' common mode (30 and 300 uA, code 0 and full scale) | 0.3 to 1.05 V | 0.305 V low, 0.919 V high | ss_hot full scale, ff_hot |
 | M1 Vds (dark and 300 uA, code 0 and both full-scale codes) | >= 0.3 V | 0.461 V | ss_hot |
 | M2 Vds | >= 0.2 V | 0.422 V | ss_hot |
 | Mc2 Vds | >= 0.2 V | 0.439 V | ss_hot |
-| follower tail Vds | >= 0.15 V | 0.194 V | ss_hot |
+| follower tail Vds | >= 0.15 V | 0.209 V | ss_hot |
 | ib1 source Vsd | >= 0.25 V | 0.316 V | ss_hot |
 | ib2 source Vsd | >= 0.25 V | 0.838 V | ss_cold |
 | irb1 sink Vds | >= 0.1 V | 0.281 V | ff_cold |
 | irb2 source Vsd | >= 0.1 V | 0.224 V | ss_cold |
-| trim LSB at the outputs | 3.5 to 6 mV | 4.71 to 5.88 mV | ff_cold, ss_hot |
-| trim range at the outputs, each sign | >= 140 mV | 140.5 mV | ff_cold |
+| trim LSB at the outputs | 3.5 to 6 mV | 4.71 to 5.91 mV | ff_cold, ss_hot |
+| trim range at the outputs, each sign | >= 140 mV | 140.6 mV | ff_cold |
+| coupling Cc1/(Cc1 + Cp) at 10 MHz (`core_ac`) | >= 0.9 | 0.903 | ff_cold |
+| follower gain into the LA (`buffer_ac`) | >= 0.8 | 0.862 | ss_hot |
+| ib1 against ib2 (`bias_op`) | within 0.5 % | -0.21 % | ff_hot |
 
-The untrimmed dark offset (`dark`, trim code 0) is -14 to +15 mV over the
-five corners (no mismatch); the trim that removes it is not built yet.
+Tight points of this first cut: the common mode at ss_hot with a full-scale
+code (5 mV inside the window), the trim range at ff_cold (0.6 mV over) and the
+trim LSB at ss_hot (0.09 mV under its ceiling), and the coupling at ff_cold.
+The untrimmed dark offset (`dark`, trim code 0) is -14 to +15 mV over the five
+corners without mismatch; over 30 mismatch samples (`signoff sim
+signoff/rx_frontend.toml dark --samples 30`, outside CI) its sigma is 28.2 mV
+at ss_cold and 26.7 mV at ss_hot, and its extremes are -70 and +76 mV, inside
+the trim range. The trim that removes it is not built yet.
 Datasheet curves, same netlists: `docs/eye_tt.png` (PRBS7 eyes at 30 and 300
 uA, tt, from `make eye`) and `docs/zt_corners.png` (|Zt| at tt, ss_hot and
-ff_cold, 30 uA, from `make plots`).
+ff_cold, 30 uA, code 0, from `make plots`).
 
 What is not built yet (the trim procedure, the model, the trim register and
 its flow, the input core's layout, three of the four planted faults) is listed

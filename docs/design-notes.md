@@ -75,3 +75,23 @@ yet), from the block's own working bench unless a sign-off bench is named.
     netlist gave the right sign.
 16. **`meas` in a control section takes neither `vdb(a,b)` nor `par(...)`.**
     Fix: derived vectors (`let zdb = db(v(outp) - v(outn))`) measured by name.
+
+## Integration (whole circuit, sign-off benches, schematic)
+
+17. **The outputs' common mode fell to 0.289 V at ss_hot with a full-scale
+    trim code** (`ac` with the trim cases, schematic; window 0.3 to 1.05 V).
+    The DAC sinks its whole current (about 240 uA) at one load node, which
+    drops that side by about 0.19 V, on top of the slow corner's low dp
+    (about 1.06 V) and the follower's 0.685 V Vgs at 0.5 mA. Fix: follower
+    tails 0.4 mA (10 times the tree's diode, not 13): Vgs about 25 mV lower;
+    worst common mode 0.305 V, highest 0.919 V (ff_hot); power 4.58 mW at tt.
+    Still tight: a DAC that sources into one side while it sinks from the
+    other would hold the common mode whatever the code.
+18. **Random dark offset sigma 26.7 to 28.2 mV against the 20 mV budget**
+    (30 mismatch samples at ss_cold and ss_hot, `signoff sim ... dark
+    --samples 30`, outside CI). The floating mirrors (M0/M1 at 20/0.25 and
+    M3/M2 at 20/0.17 diodes) and the RB replicas set it. Not mended in this
+    first cut: the extremes (-70 and +76 mV) sit inside the 140.6 mV trim
+    range, so the trim covers them; the budget miss stays in
+    `signoff/pending` (offset_sigma) until the layout's common-centroid
+    mirrors and longer mirror devices are weighed against Cp and bandwidth.
