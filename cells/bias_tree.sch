@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias_tree: every bias of the front end mirrored from iref (20 uA); no loop, no start-up} 0 -560 0 0 0.3 0.3 {}
+T {bias_tree: every bias current of the front end mirrored from iref (20 uA); vcas from a diode stack fed from vdd through Rc; no loop, no start-up} 0 -560 0 0 0.3 0.3 {}
 T {Ratios: every ratioed MOSFET is at least 8 um wide in total (one model bin) with equal finger widths, so a ratio is an nf ratio.} 0 -520 0 0 0.15 0.15 {}
 T {ib1/ib2: low-voltage cascode mirror; Rcb sets the main devices Vsd (about 0.16 V), so ib1 works down to 0.37 V total Vsd.} 0 -500 0 0 0.15 0.15 {}
 T {Tree current about 0.10 mA including iref and the vcas stack; ib1, ib2, irb2 are delivered to the pins.} 0 -480 0 0 0.15 0.15 {}
