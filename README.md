@@ -110,8 +110,9 @@ Two commands, from the project's root:
     make test    # the tests: the project's own (pytest), then `signoff run` on each
                  # configuration in signoff/, then the pending list
 
-`.ci/run` installs what is missing and runs `make test`. CI's wall time: see
-below.
+`.ci/run` installs what is missing and runs `make test`. CI's wall time: 62 s
+for `.ci/run` on a clean clone with an empty HOME on this 8-core machine
+(2026-12-22; the sign-off's spec check took 43 s of it).
 
 The project needs `signoff`, the sign-off tool of this workplace (with
 ngspice, xschem and the SKY130 kit under `$PDK_ROOT`). Its last line is the
