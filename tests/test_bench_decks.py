@@ -1,5 +1,5 @@
-"""The ac and noise benches' own arithmetic, run by ngspice on stand-ins for
-the front end whose transimpedance and noise are known.
+"""The ac, noise and dac_steps benches' own arithmetic, run by ngspice on
+stand-ins for the front end whose transimpedance, noise or trim steps are known.
 
 Each stand-in replaces the fixture (rx_frontend, the photodiode and the LA)
 with ideal elements; the bench's control section runs unchanged.
@@ -36,13 +36,15 @@ Vcm vcm 0 0.6
 """
 
 
-def standin(deck, network):
+def standin(deck, network, after="Ipd", drop=()):
+    """The deck without its models, includes and the `drop` instances, with
+    `network` after the line that starts with `after`."""
     out = []
     for line in (ROOT / "benches" / deck).read_text().splitlines():
-        if line.startswith((".lib", ".include")):
+        if line.startswith((".lib", ".include") + tuple(drop)):
             continue
         out.append(line)
-        if line.startswith("Ipd"):
+        if line.startswith(after):
             out.append(network)
     return "\n".join(out) + "\n"
 
@@ -97,3 +99,45 @@ def test_noise_missing_output_prints_no_figure(tmp_path):
     text = standin("noise.sp", NOISY_R).replace("let zt = mag(v(outp) - v(outn))", "let zt = mag(v(nonode) - v(outn))")
     p, f = run(tmp_path, text)
     assert "in_rms_ua" not in f
+
+
+# ---- dac_steps: a staircase whose steps are known ----
+# u(m) = sum of the weights of the set bits for s = 0, d(m) = -(sum of the
+# other weights) for s = 1, as an ideal voltage at outp read from the trim pins
+
+def staircase(wu, wd):
+    bit = lambda k: f"(v(m{k}) > 0.9)"
+    up = " + ".join(f"{w}e-3*{bit(k)}" for k, w in enumerate(wu))
+    dn = " + ".join(f"{w}e-3*{bit(k)}" for k, w in enumerate(wd))
+    network = (f"Bout outp 0 v = (v(s) > 0.9) ? -({dn}) : ({up})\n"
+               "Rout outp 0 1k\nVon outn 0 0\n"
+               + "".join(f"Rl{k} m{k} 0 1meg\n" for k in range(5)) + "Rls s 0 1meg\n")
+    return standin("dac_steps.sp", network, after="Vla", drop=("Xpd", "Ipd", "Xdut", "Xla", "Iref"))
+
+
+WU = [5, 10, 20, 40, 83]   # u: every step 5 mV but 15 -> 16, 8 mV
+WD = [5, 10, 20, 40, 77]   # d: every step 5 mV but 15 -> 16, 2 mV
+
+
+@pytest.mark.parametrize("wu, wd, big, small", [(WU, WD, 8, 2), (WD, WU, 8, 2)])
+def test_dac_known_staircase_in_both_orders(tmp_path, wu, wd, big, small):
+    p, f = run(tmp_path, staircase(wu, wd))
+    assert "lsb_mv" in f, p.stdout[-2000:] + p.stderr[-2000:]
+    ru, rd = sum(wu), sum(wd)
+    assert sorted(f["range_mv"]) == pytest.approx(sorted([ru, rd]), abs=0.05)
+    assert f["lsb_mv"][0] == pytest.approx((ru + rd) / 62, abs=0.01)
+    assert f["lsb_max_mv"][0] == pytest.approx(big, abs=0.05)
+    assert f["lsb_min_mv"][0] == pytest.approx(small, abs=0.05)
+    assert f["offset0_mv"][0] == pytest.approx(0, abs=0.01)
+
+
+def test_dac_inverted_trim_gives_negative_steps(tmp_path):
+    # a DAC whose sign acts the wrong way round shows as negative range and step
+    p, f = run(tmp_path, staircase([-w for w in WU], [-w for w in WD]))
+    assert min(f["range_mv"]) < 0 and f["lsb_mv"][0] < 0 and f["lsb_min_mv"][0] < 0
+
+
+def test_dac_missing_output_prints_no_figure(tmp_path):
+    text = staircase(WU, WD).replace("let vd = v(outp) - v(outn)", "let vd = v(nonode) - v(outn)")
+    p, f = run(tmp_path, text)
+    assert "lsb_mv" not in f and "range_mv" not in f
