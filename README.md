@@ -89,7 +89,7 @@ trim LSB at ss_hot (0.09 mV under its ceiling), and the coupling at ff_cold.
 The untrimmed dark offset (`dark`, trim code 0) is -14 to +15 mV over the five
 corners without mismatch; over 30 mismatch samples (`signoff sim
 signoff/rx_frontend.toml dark --samples 30`, outside CI) its sigma is 28.2 mV
-at ss_cold and 26.7 mV at ss_hot, and its extremes are -70 and +76 mV, inside
+at ss_cold and 26.8 mV at ss_hot, and its extremes are -70 and +76 mV, inside
 the trim range. The trim that removes it is not built yet.
 Datasheet curves, same netlists: `docs/eye_tt.png` (PRBS7 eyes at 30 and 300
 uA, tt, from `make eye`) and `docs/zt_corners.png` (|Zt| at tt, ss_hot and

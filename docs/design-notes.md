@@ -20,7 +20,7 @@ yet), from the block's own working bench unless a sign-off bench is named.
 4. **f_lo was 4.9 kHz with 10 nA in RB.** The low corner is not one pole: as
    the boost fades, the input impedance rises toward Rs and holds v(in) up, so
    the -3 dB point sits about 4 times below 1/(2 pi RB Cc). Accepted: the limit
-   is an upper one (1 MHz); the bias tree's 10 to 16 nA gives 3.8 to 7.5 kHz
+   is an upper one (1 MHz); the bias tree's 10 to 16 nA gives 3.8 to 7.7 kHz
    (sign-off `ac`, schematic).
 5. **irb1 sat only 0.2 V above vss with a narrow RB1.** Narrow pfet_01v8 have a
    |Vt| near 0.9 V at 20 nA. Fix: RB devices and replicas 3/0.5.
@@ -62,7 +62,7 @@ yet), from the block's own working bench unless a sign-off bench is named.
     units (sign-off `dac_steps`, schematic). The LSB scales with RD (res
     corner) and the follower gain: 4.19 mV at ff_cold against 5.28 mV at
     ss_hot, and the two signs differ by 8 %. Fix: units 3.15/1: range 140.5 mV
-    at ff_cold, LSB 5.88 mV at ss_hot (limit 6). Both ends are tight; a unit
+    at ff_cold, LSB 5.88 mV at ss_hot (limit 6); with the 0.4 mA follower tails of item 17, 140.6 and 5.91 mV. Both ends are tight; a unit
     current that follows 1/RD would relieve them.
 
 ## Benches
@@ -87,7 +87,7 @@ yet), from the block's own working bench unless a sign-off bench is named.
     worst common mode 0.305 V, highest 0.919 V (ff_hot); power 4.58 mW at tt.
     Still tight: a DAC that sources into one side while it sinks from the
     other would hold the common mode whatever the code.
-18. **Random dark offset sigma 26.7 to 28.2 mV against the 20 mV budget**
+18. **Random dark offset sigma 26.8 to 28.2 mV against the 20 mV budget**
     (30 mismatch samples at ss_cold and ss_hot, `signoff sim ... dark
     --samples 30`, outside CI). The floating mirrors (M0/M1 at 20/0.25 and
     M3/M2 at 20/0.17 diodes) and the RB replicas set it. Not mended in this

@@ -9,7 +9,7 @@ stands in `signoff/pending`.
 | finding | what it guards | covered by | state |
 |---|---|---|---|
 | R1: the gain budget used a 40 fF Cp; ff_cold could miss 56 dBohm | Zt at every corner with the coupling A and ro2 written out; Mc2 cascode | rows `zt` (all corners) and `zt_mismatch` (30 samples, ss_cold and ss_hot) on `ac`; row `coupling` on `core_ac` (A >= 0.9); row `follower_gain` on `buffer_ac` | met on the schematic: Zt 58.61 dBohm worst (ff_cold, full-scale code), 61.35 dBohm worst mismatch sample; A 0.903 worst (ff_cold); follower gain 0.862 worst (`signoff run`, 2026-12-22) |
-| R2: floating mirrors give a one-sign systematic offset | vcas sets Vds2 - Vgs3 = Vds1 - Vgs0; matched ib1, ib2; mirrors near 1:5; LSB and range | `dark` prints the untrimmed offset at every corner; row `feed_match` on `bias_op`; rows `trim_lsb`, `trim_range` on `dac_steps`; `trim.raw_mv` over the mismatch samples comes with the trim procedure | systematic: dark offset -14 to +15 mV over the corners (`signoff run`, schematic); random: sigma 26.7 to 28.2 mV over 30 samples at ss_cold and ss_hot (`signoff sim` outside CI), over the 20 mV budget and listed (offset_sigma); LSB 4.71 to 5.91 mV, range 140.6 mV worst: met; ib1 against ib2 -0.21 % worst; `offset_trimmed` pending |
+| R2: floating mirrors give a one-sign systematic offset | vcas sets Vds2 - Vgs3 = Vds1 - Vgs0; matched ib1, ib2; mirrors near 1:5; LSB and range | `dark` prints the untrimmed offset at every corner; row `feed_match` on `bias_op`; rows `trim_lsb`, `trim_range` on `dac_steps`; `trim.raw_mv` over the mismatch samples comes with the trim procedure | systematic: dark offset -14 to +15 mV over the corners (`signoff run`, schematic); random: sigma 26.8 to 28.2 mV over 30 samples at ss_cold and ss_hot (`signoff sim` outside CI), over the 20 mV budget and listed (offset_sigma); LSB 4.71 to 5.91 mV, range 140.6 mV worst: met; ib1 against ib2 -0.21 % worst; `offset_trimmed` pending |
 | R3: an NMOS RB1 replica does not fit in 1.62 V | RB1 a pfet in its own n-well on g0; replica currents return to their diode nodes | rows `headroom_irb1`, `headroom_irb2` on `dark` (dark and 300 uA, both full-scale codes, every corner); row `f_lo` on `ac` | met on the schematic: 0.281 V and 0.224 V worst; f_lo 7.7 kHz worst (ff_hot) |
 | R4: the planted logic fault could not fail its row | the sign bit left out of trim_reg's reset branch fails `logic_reset` | the logic `[[fault]]` | planned: comes with trim_reg (`signoff/pending`: fault_logic) |
 | R5: the CI budget undercounted the trim search | one ngspice session per mismatch sample | CI's wall time in the README | planned: comes with the trim procedure; CI's wall time is recorded in the README for what is built |
