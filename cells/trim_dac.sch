@@ -1066,6 +1066,25 @@ C {devices/lab_pin.sym} 3920 710 0 1 {name=l218 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3880 680 0 0 {name=l219 sig_type=std_logic lab=vbn_dac}
 C {devices/lab_pin.sym} 3920 680 0 1 {name=l220 sig_type=std_logic lab=vss}
 T {MU4_15 3.15/1: unit about 7.8 uA from the 4/1 diode, L=1 to match; W sets the LSB (range 140 mV at ff cold, LSB under 6 mV at ss hot)} 4010 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MCD
+W=30
+L=8
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 770 0 1 {name=l300 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l301 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l302 sig_type=std_logic lab=vbn_dac}
+C {devices/lab_pin.sym} 420 800 0 1 {name=l303 sig_type=std_logic lab=vss}
+T {MCD 30/8 nf=6: MOS capacitor, about 2 pF of inverted gate on the units' gate line. The 31 units copy the vbn_dac diode's noise onto one load node at a full-scale code; with the line at about 0.1 pF that noise reached 1 GHz (0.81 uArms input-referred against 0.66 at code 0, ff_hot, schematic). 2 pF puts the diode's gm/C corner near 10 MHz: 0.77 uArms (scratch .noise at ff_hot, 30 uA, s = 1, schematic). Line settling 20 ns, inside a trim step} 510 780 0 0 0.15 0.15 {}
 C {devices/capa.sym} 3800 -460 0 0 {name=CW_dp
 m=1
 value=3f
