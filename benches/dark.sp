@@ -1,12 +1,15 @@
 * dark: supply power, untrimmed output offset and headroom of rx_frontend
 * Figures:
-*   power_mw   supply power of the macro (vdd only; the LA has its own supply),
-*              averaged over the second microsecond of a 2 us transient in the
-*              dark at trim code 0, mW
-*   offset_mv  v(outp,outn) averaged over the same window, untrimmed, mV
-* Headroom voltages of the stack, printed in the dark at code 0, then at
-* 300 uA average photocurrent at code 0 and at both full-scale codes (s = 1
-* and s = 0, magnitude 31); every printed value is judged:
+*   power_mw   supply power of the macro (vdd only; the LA has its own supply)
+*              in the dark: at trim code 0 averaged over the second
+*              microsecond of a 2 us transient, then at both full-scale codes
+*              (magnitude 31, s = 1 and s = 0) over the last 100 ns of a
+*              300 ns transient; each printed value is judged, mW
+*   offset_mv  v(outp,outn) at code 0 in the dark, averaged over the same
+*              microsecond, untrimmed, mV
+* Headroom voltages of the stack, printed in each of six cases: dark at code
+* 0 and at both full-scale codes, then 300 uA average photocurrent at both
+* full-scale codes and at code 0; every printed value is judged:
 *   vds1_v     M1: v(dp) - v(in)
 *   vds_m2_v   M2: v(x), its drain under the cascode
 *   vds_mc2_v  Mc2: v(dn) - v(x)
@@ -14,7 +17,8 @@
 *   vsd_ib1_v, vsd_ib2_v  the PMOS sources of the floating mirrors: vdd - v(ib1), vdd - v(ib2)
 *   vds_irb1_v the nA sink of RB1's replica: v(irb1)
 *   vsd_irb2_v the nA source of RB2's replica: vdd - v(irb2)
-* DC levels come from transients, not from an operating point.
+* DC levels come from transients, not from an operating point; each later
+* case starts from its own transient operating point.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 iavg=0
 .param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0
@@ -23,40 +27,59 @@ Ipd 0 pd dc {iavg}
 .control
 set num_threads=1
 save vdd outp outn in xdut.dp xdut.dn xdut.xcore.x xdut.ib1 xdut.ib2 xdut.irb1 xdut.irb2 i(Vdd)
-tran 1n 2u
-meas tran idd avg i(Vdd) from=1u to=2u
-meas tran vsup avg v(vdd) from=1u to=2u
-let vod = v(outp) - v(outn)
-meas tran voff avg vod from=1u to=2u
-let p_mw = -idd * vsup * 1e3
-let off_mv = voff * 1e3
-echo "power_mw = $&p_mw"
-echo "offset_mv = $&off_mv"
-* headroom: k = 0 dark at code 0 (the run above); k = 1 at 300 uA, code 0;
-* k = 2 at 300 uA, s = 1 and magnitude 31; k = 3 at 300 uA, s = 0, magnitude 31
+* k = 0 dark, code 0 (2 us); k = 1 dark, s = 1, magnitude 31; k = 2 dark,
+* s = 0, magnitude 31; k = 3 300 uA, s = 0, magnitude 31; k = 4 300 uA,
+* s = 1, magnitude 31; k = 5 300 uA, code 0 (300 ns each after the first)
 let k = 0
-let tend = 2u
-while k < 4
-  if k = 1
-    alterparam iavg=300u
-  end
-  if k = 2
-    alterparam tm0=1
-    alterparam tm1=1
-    alterparam tm2=1
-    alterparam tm3=1
-    alterparam tm4=1
-    alterparam ts=1
-  end
-  if k = 3
-    alterparam ts=0
-  end
-  if k > 0
+while k < 6
+  if k = 0
+    tran 1n 2u
+    let tend = 2u
+    let tpw = 1u
+  else
     set kk = "$&k"
+    if k = 1
+      alterparam tm0=1
+      alterparam tm1=1
+      alterparam tm2=1
+      alterparam tm3=1
+      alterparam tm4=1
+      alterparam ts=1
+    end
+    if k = 2
+      alterparam ts=0
+    end
+    if k = 3
+      alterparam iavg=300u
+    end
+    if k = 4
+      alterparam ts=1
+    end
+    if k = 5
+      alterparam tm0=0
+      alterparam tm1=0
+      alterparam tm2=0
+      alterparam tm3=0
+      alterparam tm4=0
+      alterparam ts=0
+    end
     reset
     tran 1n 300n
-    let tend = 300n
     let k = $kk
+    let tend = 300n
+    let tpw = 200n
+  end
+  if k < 3
+    meas tran idd avg i(Vdd) from=$&tpw to=$&tend
+    meas tran vsup avg v(vdd) from=$&tpw to=$&tend
+    let p_mw = -idd * vsup * 1e3
+    echo "power_mw = $&p_mw"
+  end
+  if k = 0
+    let vod = v(outp) - v(outn)
+    meas tran voff avg vod from=1u to=2u
+    let off_mv = voff * 1e3
+    echo "offset_mv = $&off_mv"
   end
   let d_v1 = v(xdut.dp) - v(in)
   let d_vc = v(xdut.dn) - v(xdut.xcore.x)
