@@ -37,7 +37,7 @@ EYE_RUNS := build/signoff/rx_frontend.sim.eye/spec/eye
 .PHONY: eye
 eye: setup netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/rx_frontend.toml eye --corner tt --at iavg=30u,300u
-	$(PY) tools/plot_eye.py --out docs/eye_tt.png \
+	$(PY) tools/plot_eye.py --out doc/eye_tt.png \
 	  30u=$(EYE_RUNS)/tt_iavg_30u/eye.txt 300u=$(EYE_RUNS)/tt_iavg_300u/eye.txt
 
 # ---- the datasheet's transimpedance curves at the corners ----
@@ -48,7 +48,7 @@ plots: eye
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/rx_frontend.toml ac --corner $$c --samples 0 || exit 1; \
 	  cp $(AC_RUNS)/$$c/zt_00-30u.txt build/zt_$$c.txt; \
 	done
-	$(PY) tools/plot_zt.py --out docs/zt_corners.png \
+	$(PY) tools/plot_zt.py --out doc/zt_corners.png \
 	  "tt 30 uA=build/zt_tt.txt" "ss_hot 30 uA=build/zt_ss_hot.txt" "ff_cold 30 uA=build/zt_ff_cold.txt"
 
 # ---- tests: the project's own, then signoff on every configuration ----

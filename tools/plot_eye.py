@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Eye diagrams of the eye bench's waveforms, for the datasheet.
 
-Usage: plot_eye.py --out docs/eye_tt.png LABEL=eye.txt [LABEL=eye.txt ...]
+Usage: plot_eye.py --out doc/eye_tt.png LABEL=eye.txt [LABEL=eye.txt ...]
 Each waveform is the eye bench's v(outp,outn) (ngspice wrdata). The third
 pattern period is folded over two bit periods, centred on the sampling delay
 that benches/eye.py finds, and the opening it measures is written in the

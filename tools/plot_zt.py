@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """|Zt| against frequency from the ac bench's zt_*.txt files, for the datasheet.
 
-Usage: plot_zt.py --out docs/zt_tt.png LABEL=zt.txt [LABEL=zt.txt ...]
+Usage: plot_zt.py --out doc/zt_tt.png LABEL=zt.txt [LABEL=zt.txt ...]
 Each file is ngspice wrdata of db(v(outp) - v(outn)) for a unit photocurrent:
 frequency and |Zt| in dBohm.
 """

@@ -91,8 +91,8 @@ corners without mismatch; over 30 mismatch samples (`signoff sim
 signoff/rx_frontend.toml dark --samples 30`, outside CI) its sigma is 28.2 mV
 at ss_cold and 26.8 mV at ss_hot, and its extremes are -70 and +76 mV, inside
 the trim range. The trim that removes it is not built yet.
-Datasheet curves, same netlists: `docs/eye_tt.png` (PRBS7 eyes at 30 and 300
-uA, tt, from `make eye`) and `docs/zt_corners.png` (|Zt| at tt, ss_hot and
+Datasheet curves, same netlists: `doc/eye_tt.png` (PRBS7 eyes at 30 and 300
+uA, tt, from `make eye`) and `doc/zt_corners.png` (|Zt| at tt, ss_hot and
 ff_cold, 30 uA, code 0, from `make plots`).
 
 What is not built yet (the trim procedure, the model, the trim register and
@@ -106,7 +106,7 @@ reference), so no stability or start-up row applies to it yet.
 Two commands, from the project's root:
 
     make eye     # set up (a Python venv in build/), netlist the cells, and run the
-                 # main job: PRBS7 eyes at typical for 30 and 300 uA, plotted to docs/eye_tt.png
+                 # main job: PRBS7 eyes at typical for 30 and 300 uA, plotted to doc/eye_tt.png
     make test    # the tests: the project's own (pytest), then `signoff run` on each
                  # configuration in signoff/, then the pending list
 
@@ -121,6 +121,7 @@ that failed is on the pending list.
 
 ## Records
 
-- `docs/design-notes.md`: each design failure met, its cause and its fix.
-- `docs/review.md`: each finding of the design review and the test or run
-  that covers it.
+- `doc/design-notes.md`: each design failure met, its cause and its fix.
+- `doc/design_review.rst`: the review table: each finding of the design
+  review, its failing case, severity, fix, the test or run that covers it,
+  and its state.
