@@ -95,3 +95,20 @@ yet), from the block's own working bench unless a sign-off bench is named.
     range, so the trim covers them; the budget miss stays in
     `signoff/pending` (offset_sigma) until the layout's common-centroid
     mirrors and longer mirror devices are weighed against Cp and bandwidth.
+
+## Second milestone (corners, mismatch, the drawn core)
+
+19. **A full-scale trim code added 0.15 uArms of noise** (0.81 uArms at ff_hot
+    against 0.66 at code 0; sign-off `noise`, schematic). The `.noise`
+    contributors (a scratch copy of the `noise` deck at ff_hot, 30 uA, s = 1,
+    with per-device summaries) put 70 % of the added output noise power in the
+    DAC's gate line: the vbn_dac diode MNd (6.5e-8 V^2 of 9.6e-8 V^2 added)
+    and its PMOS feed MPd (1.8e-8 V^2). All 31 units copy that line's noise
+    coherently onto one load node, and the line (about 0.1 pF) passed it to
+    1 GHz. The units' own channel noise is the rest (31 x 1.1e-9 V^2). Fix, the
+    cheap part: a 30/8 MOS capacitor (about 2 pF) on the units' gate line puts
+    the diode's gm/C corner near 10 MHz; an ideal 5 pF would have given only
+    0.01 uArms more. Worst noise 0.76 uArms (`signoff sim ... noise --corner
+    ff_hot`, schematic); trim LSB and range unchanged (`dac_steps` at ss_hot
+    and ff_cold). The units' own noise would need longer, wider units: not
+    cheap, left.
