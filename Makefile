@@ -2,6 +2,7 @@
 #   make netlists   leaf netlists from the xschem schematics into build/
 #   make eye        the main job: PRBS7 eyes at typical for 30 and 300 uA, with a plot
 #   make test       what CI runs: unit tests, then signoff on each configuration
+#   make crossings  the block benches once at the crossings, outside CI and make test
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -66,3 +67,24 @@ signoff: setup netlists
 	  echo "---- signoff run $$c"; \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$c; \
 	done
+
+# ---- the block benches at the crossings: once, outside CI and make test ----
+# signoff/crossings/rx_frontend.toml is the sign-off configuration with three
+# more corners (it lies outside signoff/*.toml, so `make test` never runs it).
+# signoff judges the project's rows at those corners; its table and values
+# are kept in build/crossings/ and printed, and the exit status is signoff's.
+CROSS_CFG     := signoff/crossings/rx_frontend.toml
+CROSS_BENCHES := core_ac buffer_ac bias_op dac_steps dark
+CROSS_CORNERS := ff_hot_1v62,ss_cold_rclow,ff_cold_rchigh
+CROSS_J       ?= 2
+.PHONY: crossings
+crossings: setup netlists
+	@mkdir -p build/crossings; start=$$(date +%s); \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CROSS_CFG) $(CROSS_BENCHES) \
+	  --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_J) --out build/crossings/run \
+	  2>&1 | tee build/crossings/sim.log; rc=$${PIPESTATUS[0]}; \
+	cp build/crossings/run/spec/table.md build/crossings/run/spec/values.csv build/crossings/ || exit 1; \
+	echo "---- build/crossings/table.md"; cat build/crossings/table.md; \
+	echo "---- build/crossings/values.csv"; cat build/crossings/values.csv; \
+	echo "crossings: $$(( $$(date +%s) - start )) s, signoff sim exit status $$rc"; \
+	exit $$rc
