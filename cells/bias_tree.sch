@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {bias_tree: every bias current of the front end mirrored from iref (20 uA); vcas from a diode stack fed from vdd through Rc; no loop, no start-up} 0 -560 0 0 0.3 0.3 {}
+T {bias_tree: every bias current of the front end mirrored from iref (20 uA) but the trim unit's, which is Vgs(MNa)/Rdac so that it follows 1/R of the load poly; vcas from a diode stack fed from vdd through Rc; no start-up} 0 -560 0 0 0.3 0.3 {}
 T {Ratios: every ratioed MOSFET is at least 8 um wide in total (one model bin) with equal finger widths, so a ratio is an nf ratio.} 0 -520 0 0 0.15 0.15 {}
 T {ib1/ib2: low-voltage cascode mirror; Rcb sets the main devices Vsd (about 0.16 V), so ib1 works down to 0.37 V total Vsd.} 0 -500 0 0 0.15 0.15 {}
-T {Tree current about 0.10 mA including iref and the vcas stack; ib1, ib2, irb2 are delivered to the pins.} 0 -480 0 0 0.15 0.15 {}
+T {Tree current 0.11 to 0.13 mA over the corners (bias_op tree_ua, schematic, signoff sim) including iref, the vcas stack and the trim unit reference; ib1, ib2, irb2 are delivered to the pins.} 0 -480 0 0 0.15 0.15 {}
 C {devices/iopin.sym} 0 -420 0 0 {name=p1 lab=iref}
 C {devices/iopin.sym} 130 -420 0 0 {name=p2 lab=ib1}
 C {devices/iopin.sym} 260 -420 0 0 {name=p3 lab=ib2}
@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} 1160 730 2 0 {name=l55 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 1120 700 0 0 {name=l56 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1160 670 2 0 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1160 700 2 0 {name=l58 sig_type=std_logic lab=vdd}
-T {MPd 16/0.5 nf=4: 1:2, 10 uA into the vbn_dac diode} 1120 750 0 0 0.15 0.15 {}
+T {MPd 16/0.5 nf=4: 1:2, 10 uA into MNa, whose Vgs sets v(vr)} 1120 750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 700 0 0 {name=MPcd
 W=16
 L=0.5
@@ -326,7 +326,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 730 2 0 {name=l59 sig_type=std_logic lab=vbn_dac}
+C {devices/lab_pin.sym} 1680 730 2 0 {name=l59 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 1640 700 0 0 {name=l60 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 1680 670 2 0 {name=l61 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 1680 700 2 0 {name=l62 sig_type=std_logic lab=vdd}
@@ -349,7 +349,7 @@ C {devices/lab_pin.sym} 120 970 2 0 {name=l63 sig_type=std_logic lab=vbn_dac}
 C {devices/lab_pin.sym} 80 1000 0 0 {name=l64 sig_type=std_logic lab=vbn_dac}
 C {devices/lab_pin.sym} 120 1030 2 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 1000 2 0 {name=l66 sig_type=std_logic lab=vss}
-T {MNd 4/1 nf=1: vbn_dac diode, fixed by the trim DAC contract, 10 uA} 80 1050 0 0 0.15 0.15 {}
+T {MNd 4/1 nf=1: vbn_dac diode, fixed by the trim DAC contract; carries I_R = v(vr)/Rdac from MPm, about 10 uA at tt} 80 1050 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 620 1000 0 0 {name=Rc
 W=0.5
 L=368
@@ -476,3 +476,93 @@ value=10f}
 C {devices/lab_pin.sym} 2700 1370 0 1 {name=lw5 sig_type=std_logic lab=irb2}
 C {devices/lab_pin.sym} 2700 1430 0 1 {name=lw6 sig_type=std_logic lab=vss}
 T {wire load (estimate): the nA line to the core's RB2 replica} 2740 1390 0 0 0.15 0.15 {}
+T {Trim unit reference: the loop MNa-MNf holds v(vr) at Vgs(MNa) at 10 uA, so I_R = Vgs/Rdac; with the load resistors' poly, the trim step I_R x RD no longer follows the res corner.} 0 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1600 0 0 {name=MNa
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1570 2 0 {name=ln_aa sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 80 1600 0 0 {name=ln_ab sig_type=std_logic lab=vr}
+C {devices/lab_pin.sym} 120 1630 2 0 {name=ln_ac sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 1600 2 0 {name=ln_ad sig_type=std_logic lab=vss}
+T {MNa 4/1 nf=1: takes MPd's 10 uA; its Vgs, about 0.7 V, is v(vr): a moderate-inversion Vgs that moves little with temperature} 80 1650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 1600 0 0 {name=MNf
+W=8
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 1570 2 0 {name=ln_fa sig_type=std_logic lab=pdd}
+C {devices/lab_pin.sym} 600 1600 0 0 {name=ln_fb sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 640 1630 2 0 {name=ln_fc sig_type=std_logic lab=vr}
+C {devices/lab_pin.sym} 640 1600 2 0 {name=ln_fd sig_type=std_logic lab=vss}
+T {MNf 8/0.5 nf=2 lvt: follower that drives Rdac; lvt so that it still conducts with 0.1 to 0.2 V Vds at 1.62 V} 600 1650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 1600 0 0 {name=MPdd
+W=32
+L=4
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 1570 2 0 {name=ln_pda sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1640 1600 0 0 {name=ln_pdb sig_type=std_logic lab=pdd}
+C {devices/lab_pin.sym} 1680 1630 2 0 {name=ln_pdc sig_type=std_logic lab=pdd}
+C {devices/lab_pin.sym} 1680 1600 2 0 {name=ln_pdd sig_type=std_logic lab=vdd}
+T {MPdd 32/4 nf=8 lvt: diode for I_R; lvt for MNf's headroom at 1.62 V; L 4 so that the unlike Vsd of MPdd (its Vsg) and MPm (vdd - 0.7 V) costs little} 1640 1650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1900 0 0 {name=MPm
+W=32
+L=4
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1870 2 0 {name=ln_pma sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 1900 0 0 {name=ln_pmb sig_type=std_logic lab=pdd}
+C {devices/lab_pin.sym} 120 1930 2 0 {name=ln_pmc sig_type=std_logic lab=vbn_dac}
+C {devices/lab_pin.sym} 120 1900 2 0 {name=ln_pmd sig_type=std_logic lab=vdd}
+T {MPm 32/4 nf=8 lvt: 1:1, I_R into the vbn_dac diode MNd} 80 1950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_po.sym} 1140 1600 0 0 {name=Rdac
+W=1
+L=1400
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1140 1570 2 0 {name=ln_r1 sig_type=std_logic lab=vr}
+C {devices/lab_pin.sym} 1140 1630 2 0 {name=ln_r2 sig_type=std_logic lab=vss}
+T {Rdac 1/1400 poly, about 71 kohm: I_R about 10 uA at tt; the poly of RD, and wider than 0.5 um, since a narrow poly's width offset moves its ratio to RD (W 2) by about 4 pct between res corners} 1120 1650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1900 0 0 {name=Cga model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1870 2 0 {name=ln_c1 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 620 1930 2 0 {name=ln_c2 sig_type=std_logic lab=vss}
+T {Cga 8x8 MIM, about 0.13 pF: the loop's dominant pole at ga} 600 1950 0 0 0.15 0.15 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {trim_dac: 5 bit + sign offset trim, binary NMOS current sinks steered onto dp or dn} 0 -1000 0 0 0.3 0.3 {}
-T {Unit sink 3.15/1 mirrors the 4/1 vbn_dac diode (10 uA): Iu about 7.8 uA, LSB about 7.8 uA x 780 ohm x 0.86 = 5.2 mV at outp/outn (4.5 to 5.9 mV over the corners).} 0 -960 0 0 0.2 0.2 {}
+T {Unit sink 3.15/1 mirrors the 4/1 vbn_dac diode, which carries bias_tree's Vgs/Rdac (about 10 uA at tt): Iu about 7.7 uA; the LSB, Iu x RD x 0.87, keeps the res corner out. LSB 4.84 to 5.70 mV, range 144.7 mV or more each sign over the five corners and three crossings (dac_steps, schematic, signoff sim and make crossings).} 0 -960 0 0 0.2 0.2 {}
 T {Each bit k: 2^k repeated unit instances (own mismatch draw each) into node xk; MAk (gate mk) passes them to sh,} 0 -930 0 0 0.2 0.2 {}
 T {MBk (gate mk_b) dumps them into vdd when the bit is off, so every unit stays biased. Sign pair: s=1 sinks sh at dp (outp down).} 0 -900 0 0 0.2 0.2 {}
 T {Only MSP and MSN drains sit on dp and dn. The on path is in triode at low dp, so sh and the bit nodes show through it:} 0 -870 0 0 0.2 0.2 {}
