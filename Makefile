@@ -74,7 +74,7 @@ signoff: setup netlists
 # signoff judges the project's rows at those corners; its table and values
 # are kept in build/crossings/ and printed, and the exit status is signoff's.
 CROSS_CFG     := signoff/crossings/rx_frontend.toml
-CROSS_BENCHES := core_ac buffer_ac bias_op dac_steps dark
+CROSS_BENCHES := core_ac buffer_ac bias_op dac_steps dark ref_step
 CROSS_CORNERS := ff_hot_1v62,ss_cold_rclow,ff_cold_rchigh
 CROSS_J       ?= 2
 .PHONY: crossings

@@ -141,3 +141,42 @@ def test_dac_missing_output_prints_no_figure(tmp_path):
     text = staircase(WU, WD).replace("let vd = v(outp) - v(outn)", "let vd = v(nonode) - v(outn)")
     p, f = run(tmp_path, text)
     assert "lsb_mv" not in f and "range_mv" not in f
+
+
+# ---- ref_step: a step response whose overshoot is known ----
+# The 1 uA step into xbias.vr meets 1 kohm (1 mV); vbn_dac is 0.7 V plus
+# `gain` times that step through a series RLC low-pass (natural frequency
+# 5 MHz, damping zeta) or an RC low-pass (50 ns, no overshoot).
+
+def loop_standin(gain, zeta=None):
+    if zeta is None:
+        shape = "Rf a c 50\nCf c 0 1n\n"
+    else:
+        shape = f"Rf a b {2 * zeta * 31.6228}\nLf b c 1u\nCf c 0 1n\n"
+    network = ("Rk xbias.vr 0 1k\nEa a 0 xbias.vr 0 1\n" + shape
+               + f"Voff off 0 0.7\nEv vbn_dac off c 0 {gain}\n")
+    return standin("ref_step.sp", network, after="Istep", drop=("Xbias", "Xdac", "Iref"))
+
+
+@pytest.mark.parametrize("gain", [-8, 8])
+@pytest.mark.parametrize("zeta", [0.5, 0.3])
+def test_ref_step_known_overshoot_either_sign(tmp_path, gain, zeta):
+    p, f = run(tmp_path, loop_standin(gain, zeta))
+    assert "ref_peak" in f, p.stdout[-2000:] + p.stderr[-2000:]
+    want = 1 + math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))   # 1.163, 1.372
+    assert f["ref_peak"][0] == pytest.approx(want, abs=0.01)
+    assert f["ref_step_mv"][0] == pytest.approx(gain * 1.0, rel=0.01)
+
+
+def test_ref_step_first_order_reads_one(tmp_path):
+    p, f = run(tmp_path, loop_standin(-8))
+    assert f["ref_peak"][0] == pytest.approx(1.0, abs=0.002)
+    assert f["ref_step_mv"][0] == pytest.approx(-8.0, rel=0.01)
+
+
+def test_ref_step_that_misses_the_loop_fails(tmp_path):
+    # the step no longer reaches vr: vbn_dac does not move
+    text = loop_standin(-8, 0.5).replace("Istep 0 xbias.vr", "Rel elsewhere 0 1k\nIstep 0 elsewhere")
+    p, f = run(tmp_path, text)
+    assert "did not move vbn_dac" in p.stdout
+    assert "ref_peak" not in f and p.returncode != 0
