@@ -1,6 +1,7 @@
 # rx_frontend: build and test targets.
 #   make netlists   leaf netlists from the xschem schematics into build/
 #   make eye        the main job: PRBS7 eyes at typical for 30 and 300 uA, with a plot
+#   make layout     the input core's layout (Magic) into build/layout/tia_core.gds
 #   make test       what CI runs: unit tests, then signoff on each configuration
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -19,6 +20,14 @@ build/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ---- the input core's layout: a Magic script with the kit's device generators ----
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+layout:
+	@rm -f build/layout/tia_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl </dev/null
+	@test -s build/layout/tia_core.gds || { echo "layout/tia_core.tcl wrote no GDS"; exit 1; }
 
 # ---- Python for the project's own scripts and tests: a venv inside build/ ----
 VENV   := build/venv

@@ -221,39 +221,3 @@ C {devices/lab_pin.sym} 1380 80 0 0 {name=l44 sig_type=std_logic lab=irb2}
 C {devices/lab_pin.sym} 1420 110 0 1 {name=l45 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 1420 80 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {MRB2R 3/0.5: replica diode of RB2, same size; its nA returns to ib2; irb2 stays 0.17 V or more below vdd} 1490 60 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2500 -760 0 0 {name=CW_in
-m=1
-value=40f}
-C {devices/lab_pin.sym} 2500 -790 0 1 {name=l47 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 2500 -730 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {wire load (estimate): routing and the Cc1 bottom plate to substrate} 2560 -770 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2500 -640 0 0 {name=CW_dp
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2500 -670 0 1 {name=l49 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 2500 -610 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {wire load (estimate)} 2560 -650 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2500 -520 0 0 {name=CW_dn
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2500 -550 0 1 {name=l51 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 2500 -490 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {wire load (estimate)} 2560 -530 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2500 -400 0 0 {name=CW_g1
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2500 -430 0 1 {name=l53 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 2500 -370 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {wire load (estimate)} 2560 -410 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2500 -280 0 0 {name=CW_g2
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2500 -310 0 1 {name=l55 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} 2500 -250 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {wire load (estimate)} 2560 -290 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2500 -160 0 0 {name=CW_x
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2500 -190 0 1 {name=l57 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 2500 -130 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {wire load (estimate)} 2560 -170 0 0 0.15 0.15 {}

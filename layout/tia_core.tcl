@@ -1,0 +1,510 @@
+# tia_core: the input core's layout, drawn with the kit's device generators
+# (sky130::*_draw) and wired by this script. `make layout` runs it as
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_core.tcl
+# from the project's root and writes build/layout/tia_core.gds (and the .mag cells).
+#
+# Floor plan (x to the right, y up; um):
+#   device row at y = 0:  MRB1 (own n-well) | Rs | M1/M0 array | MRB2 | M2/M3 array | Mc2
+#   above it:             Cc2 (g1 / vss)  |  Cc1 (g2 over in)
+#   below it:             vss rail, then RD1/RD2 interdigitated with dummy bars, vdd rail
+#   around it all:        one substrate guard ring tied to vss
+# Nets that must stay short and light: in (Rs, the M1/M0 sources, Cc1's bottom
+# plate), g2 (Cc1's top plate straight down to the M2 gates), x (one metal-2 bar
+# from the M2 drains to the Mc2 sources), dp and dn (one riser each to RD).
+
+# ---- sizes: the schematic's (cells/tia_core.sch); a change is one edit here ----
+# Mirror devices: total W, fingers, L. A mirror's two devices share the finger
+# width and L, and sit in one common-centroid array.
+set M1_W 95;  set M1_NF 19
+set M0_W 20;  set M0_NF 4;  set M10_L 0.25
+set M2_W 110; set M2_NF 22
+set M3_W 20;  set M3_NF 4;  set M23_L 0.17
+set MC2_W 60; set MC2_NF 12; set MC2_L 0.15
+set MRB_W 3;  set MRB_L 0.5          ;# MRB1, MRB1R (pfet) and MRB2, MRB2R (nfet)
+set RS_W 2;   set RS_L 16.1
+set RD_W 2;   set RD_L 31.5; set RD_SEG 2   ;# each RD as RD_SEG series bars
+set CC_W 31.5; set CC_L 31.5
+set NDUM 1                           ;# dummy finger pairs at each end of a mirror array
+
+# ---- output ----
+set outdir [file normalize build/layout]
+file delete -force $outdir
+file mkdir $outdir
+cd $outdir
+
+# ---- small helpers (um, on the 5 nm grid) ----
+proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+proc lmin {l} { return [tcl::mathfunc::min {*}$l] }
+proc lmax {l} { return [tcl::mathfunc::max {*}$l] }
+proc rect {layer x1 y1 x2 y2} {
+    box values [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um \
+               [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+# a via (mcon v1 v2 v3) centred at x y, drawn by the kit's via procedures
+proc via {kind x y} {
+    set s [dict get {mcon 0.17 v1 0.26 v2 0.28 v3 0.32} $kind]
+    set h [expr {$s / 2.0}]
+    set x [g $x]; set y [g $y]
+    box values [g [expr {$x - $h}]]um [g [expr {$y - $h}]]um [g [expr {$x + $h}]]um [g [expr {$y + $h}]]um
+    switch $kind {
+        mcon { sky130::mcon_draw }
+        v1   { sky130::via1_draw }
+        v2   { sky130::via2_draw }
+        v3   { sky130::via3_draw }
+    }
+}
+# a label on metal in the top cell; port order follows the schematic
+proc pin {name layer x y {port 0}} {
+    box values [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
+    label $name c $layer
+    if {$port > 0} {
+        port make $port
+        port use signal
+    }
+}
+# a device cell drawn by the kit's generator, each in a cell of its own
+set made {}
+proc device {name drawproc params} {
+    global made
+    if {[lsearch $made $name] >= 0} { return $name }
+    load $name -silent
+    box values 0 0 0 0
+    set d [dict merge [sky130::${drawproc}_defaults] $params]
+    sky130::${drawproc}_draw $d
+    save $name
+    lappend made $name
+    load tia_core -silent
+    return $name
+}
+# x centres (um, from the cell's origin) of the rectangles of one layer in a
+# saved cell: the columns (diffusion contacts) and fingers (gates) as drawn
+proc xcentres {cell layers} {
+    set f [open $cell.mag]
+    set on 0
+    set xs {}
+    while {[gets $f line] >= 0} {
+        if {[string match "<< * >>" $line]} {
+            set on [expr {[lsearch $layers [lindex $line 1]] >= 0}]
+        } elseif {$on && [lindex $line 0] eq "rect"} {
+            lassign [lrange $line 1 4] x1 y1 x2 y2
+            lappend xs [expr {($x1 + $x2) * 0.005 / 2.0}]
+        }
+    }
+    close $f
+    set u {}
+    foreach x [lsort -real $xs] {
+        if {[llength $u] == 0 || $x - [lindex $u end] > 0.01} { lappend u $x }
+    }
+    return $u
+}
+proc place {cell x y {orient 0}} {
+    box values 0 0 0 0
+    if {$orient == 0} {
+        getcell $cell child 0 0 parent [g $x]um [g $y]um
+    } else {
+        getcell $cell $orient child 0 0 parent [g $x]um [g $y]um
+    }
+}
+
+# ---- the common-centroid pattern, from the finger counts ----
+# The unit is a pair of fingers sharing one drain (S g D g S); pairs abut on
+# their sources, which all devices of one mirror share. Each half of the row
+# holds half of each device's pairs, spread evenly, and the right half mirrors
+# the left, so every device's centroid is the row's centre. What cannot be
+# halved (an odd pair, an odd finger) sits at the centre. NDUM dummy pairs
+# (gate, source and drain on the source net) close each end.
+# A piece is {device fingers orientation drain-net gate-net}.
+proc cc_pattern {a na da ga b nb db gb src ndum} {
+    set pa [expr {$na / 2}]; set ra [expr {$na % 2}]
+    set pb [expr {$nb / 2}]; set rb [expr {$nb % 2}]
+    set ha [expr {$pa / 2}]; set ca [expr {$pa % 2}]
+    set hb [expr {$pb / 2}]; set cb [expr {$pb % 2}]
+    set n [expr {$ha + $hb}]
+    set bpos {}
+    for {set k 0} {$k < $hb} {incr k} {
+        lappend bpos [expr {int(floor(($k + 0.5) * $n / double($hb)))}]
+    }
+    set left {}
+    for {set i 0} {$i < $n} {incr i} {
+        if {[lsearch $bpos $i] >= 0} {
+            lappend left [list $b 2 SDS $db $gb]
+        } else {
+            lappend left [list $a 2 SDS $da $ga]
+        }
+    }
+    set centre {}
+    if {$ca} { lappend centre [list $a 2 SDS $da $ga] }
+    if {$cb} { lappend centre [list $b 2 SDS $db $gb] }
+    if {$ra} { lappend centre [list $a 1 SD $da $ga] }
+    if {$rb} { lappend centre [list $b 1 DS $db $gb] }
+    set dum {}
+    for {set i 0} {$i < $ndum} {incr i} { lappend dum [list DUM 2 SDS $src $src] }
+    return [concat $dum $left $centre [lreverse $left] $dum]
+}
+# the same pieces for a device on its own (no partner, no dummies)
+proc plain_pattern {a na da ga} {
+    set p {}
+    for {set i 0} {$i < $na / 2} {incr i} { lappend p [list $a 2 SDS $da $ga] }
+    if {$na % 2} { lappend p [list $a 1 SD $da $ga] }
+    return $p
+}
+
+# ---- a transistor row: pieces -> diffusion strips -> generator cells -> wiring ----
+# rows:      net -> y of its metal-2 bar over the diffusion (relative to yc)
+# top, bot:  gate nets whose metal-2 bars run above / below, innermost first
+# ext:       net -> {xmin xmax} that its bars must reach (risers outside the row)
+# Returns a dict: net -> list of {y xmin xmax} bars, and the row's x extent.
+proc mos_row {name model pieces L wf src x0 yc rows top bot ext} {
+    # split the pieces into diffusion strips: pieces touch on a shared source
+    set strips {}
+    set cols {}; set fings {}
+    foreach p $pieces {
+        lassign $p dev nf orient dnet gnet
+        switch $orient {
+            SDS { set pc [list [list S $src] [list D $dnet] [list S $src]] }
+            SD  { set pc [list [list S $src] [list D $dnet]] }
+            DS  { set pc [list [list D $dnet] [list S $src]] }
+        }
+        if {[llength $cols] > 0 && [lindex $cols end 0] eq "S" && [lindex $pc 0 0] eq "S"} {
+            set cols [concat $cols [lrange $pc 1 end]]
+        } else {
+            if {[llength $cols] > 0} { lappend strips [list $cols $fings] }
+            set cols $pc; set fings {}
+        }
+        for {set k 0} {$k < $nf} {incr k} { lappend fings $gnet }
+    }
+    lappend strips [list $cols $fings]
+
+    set gap 0.6                       ;# column to column across a diffusion break
+    set x $x0
+    set colx {}; set coln {}; set fx {}; set fnet {}; set fside {}
+    foreach s $strips {
+        lassign $s cols fings
+        set nf [llength $fings]
+        set cell [device ${model}_[string map {. p} $L]_[string map {. p} $wf]_$nf \
+            sky130_fd_pr__$model [list w $wf l $L nf $nf m 1 guard 0]]
+        # the columns and fingers where the generator drew them
+        set cx [xcentres $cell {ndiffc pdiffc}]
+        set gx [xcentres $cell {nmos pmos}]
+        if {[llength $cx] != $nf + 1 || [llength $gx] != $nf} { error "$cell: [llength $cx] columns, [llength $gx] gates" }
+        set off [expr {$x - [lindex $cx 0]}]
+        place $cell $off $yc
+        for {set c 0} {$c <= $nf} {incr c} {
+            lappend colx [expr {$off + [lindex $cx $c]}]
+            lappend coln [lindex $cols $c 1]
+        }
+        for {set k 0} {$k < $nf} {incr k} {
+            lappend fx [expr {$off + [lindex $gx $k]}]
+            lappend fnet [lindex $fings $k]
+            # the generator puts the gate contact of an even finger below, of an odd one above
+            lappend fside [expr {$k % 2 ? 1 : -1}]
+        }
+        set x [expr {[lindex $colx end] + $gap}]
+    }
+    set xmin [expr {[lindex $colx 0] - 0.3}]
+    set xmax [expr {[lindex $colx end] + 0.3}]
+
+    set bars {}
+    # sources and drains: a via from each column's metal-1 to its net's bar
+    foreach cx $colx cn $coln {
+        if {![dict exists $rows $cn]} { error "$name: no bar for net $cn" }
+        via v1 $cx [expr {$yc + [dict get $rows $cn]}]
+    }
+    dict for {net dy} $rows {
+        set x1 $xmin; set x2 $xmax
+        if {[dict exists $ext $net]} {
+            set x1 [expr {min($x1, [lindex [dict get $ext $net] 0])}]
+            set x2 [expr {max($x2, [lindex [dict get $ext $net] 1])}]
+        }
+        rect m2 $x1 [expr {$yc + $dy - 0.25}] $x2 [expr {$yc + $dy + 0.25}]
+        dict lappend bars $net [list [expr {$yc + $dy}] $x1 $x2]
+    }
+    # gates: a metal-1 stub from each gate contact to its net's bar
+    set pad [expr {$wf / 2.0 + 0.25}]
+    foreach side {1 -1} nets [list $top $bot] {
+        set i 0
+        foreach net $nets {
+            set y [expr {$yc + $side * ($wf / 2.0 + 0.825 + $i * 0.75)}]
+            set x1 $xmin; set x2 $xmax
+            if {[dict exists $ext $net]} {
+                set x1 [expr {min($x1, [lindex [dict get $ext $net] 0])}]
+                set x2 [expr {max($x2, [lindex [dict get $ext $net] 1])}]
+            }
+            rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+            dict lappend bars $net [list $y $x1 $x2]
+            foreach x $fx n $fnet sd $fside {
+                if {$n ne $net || $sd != $side} continue
+                rect m1 [expr {$x - 0.115}] [expr {$yc + $side * $pad}] [expr {$x + 0.115}] $y
+                via v1 $x $y
+            }
+            incr i
+        }
+    }
+    foreach n $fnet sd $fside {
+        set nets [expr {$sd > 0 ? $top : $bot}]
+        if {[lsearch $nets $n] < 0} { error "$name: no gate bar for $n" }
+    }
+    return [list $bars $xmin $xmax]
+}
+# a vertical metal-3 riser at x from y1 to y2, with a via2 onto every listed bar
+proc riser {x y1 y2 args} {
+    rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    foreach y $args { via v2 $x $y }
+}
+# the y of a net's bars in a row's result
+proc bary {row net} { set r {}; foreach b [dict get [lindex $row 0] $net] { lappend r [lindex $b 0] }; return $r }
+
+# ---- the top cell ----
+load tia_core -silent
+box values 0 0 0 0
+
+# riser x positions (um)
+set X_IRB1 -0.8
+set X_IB1  7.7
+set X_G1   8.5
+set X_IN   25.0
+set X_IRB2 25.8
+set X_G2   29.2
+set X_IB2  30.0
+set X_DP   21.0
+set X_CAPB -7.2    ;# vss strap from Cc2's bottom plate
+set Y_CAP  12.8    ;# risers that feed a capacitor stop here, below the plates
+set Y_VSS  -9.0    ;# vss rail (metal 2)
+set Y_VDD  -31.0   ;# vdd rail (metal 2)
+
+# MRB1 and its replica MRB1R: one two-finger pfet strip in its own n-well, whose
+# tap ring is on ib1 (columns g1 | ib1 | irb1; both gates irb1)
+set wf $MRB_W
+set mrb1 [device mrb1 sky130_fd_pr__pfet_01v8 [list w $wf l $MRB_L nf 2 m 1 guard 1 viagl 100]]
+set xm 1.65
+place $mrb1 $xm 0
+set dxm [expr {$MRB_L + 0.29}]
+set ring_l [expr {$xm - 1.36}]   ;# the n-well tap ring's left side (generator geometry)
+foreach c {0 1 2} n {g1 ib1 irb1} dy {-0.8 0 0.8} { via v1 [expr {$xm + ($c - 1) * $dxm}] $dy }
+rect m2 [expr {$xm - $dxm}] -1.05 $X_G1 -0.55        ;# g1
+rect m2 $ring_l -0.25 $X_IB1 0.25                  ;# ib1, from the tap ring
+via v1 $ring_l 0
+rect m2 $X_IRB1 0.55 [expr {$xm + $dxm}] 1.05      ;# irb1
+set ypm [expr {$wf / 2.0 + 0.825}]
+foreach k {0 1} side {-1 1} {
+    set x [expr {$xm + ($k - 0.5) * $dxm}]
+    rect m1 [expr {$x - 0.115}] [expr {$side * ($wf / 2.0 + 0.25)}] [expr {$x + 0.115}] [expr {$side * $ypm}]
+    via v1 $x [expr {$side * $ypm}]
+    rect m2 $X_IRB1 [expr {$side * $ypm - 0.2}] [expr {$xm + 0.5}] [expr {$side * $ypm + 0.2}]
+}
+riser $X_IRB1 [expr {-$ypm - 0.3}] [expr {$ypm + 0.3}] [expr {-$ypm}] 0.8 $ypm
+
+# Rs beside M1: a vertical bar, top end on in, bottom end on vss
+set rs [device rs sky130_fd_pr__res_generic_po [list w $RS_W l $RS_L nx 1 m 1 guard 0]]
+set xr 6.0
+place $rs $xr 0
+set yrs [expr {$RS_L / 2.0 + 1.1}]
+
+# M1/M0: one common-centroid row on the source net in
+set p10 [cc_pattern M1 $M1_NF dp g1 M0 $M0_NF ib1 ib1 in $NDUM]
+set wf10 [expr {double($M1_W) / $M1_NF}]
+if {abs($wf10 - double($M0_W) / $M0_NF) > 1e-6} { error "M1 and M0 need one finger width" }
+set row10 [mos_row m10 nfet_01v8 $p10 $M10_L $wf10 in 9.0 0 \
+    {dp -1.45 in 0 ib1 1.45} {in g1 ib1} {in g1 ib1} \
+    [list ib1 [list $X_IB1 $X_IB1] g1 [list $X_G1 $X_G1] in [list $X_IN $X_IN]]]
+set x10_end [lindex $row10 2]
+if {$x10_end > $X_IN - 0.5} { error "M1/M0 row runs into the in riser (ends at $x10_end)" }
+
+# MRB2 and its replica MRB2R beside M3: columns g2 | ib2 | irb2, both gates irb2
+set mrb2 [device mrb2 sky130_fd_pr__nfet_01v8 [list w $MRB_W l $MRB_L nf 2 m 1 guard 0]]
+set xm2 27.3
+place $mrb2 $xm2 0
+foreach c {0 1 2} dy {-0.8 0 0.8} { via v1 [expr {$xm2 + ($c - 1) * $dxm}] $dy }
+rect m2 [expr {$xm2 - $dxm}] -1.05 $X_G2 -0.55               ;# g2
+rect m2 $xm2 -0.25 $X_IB2 0.25                                ;# ib2
+rect m2 $X_IRB2 0.55 [expr {$xm2 + $dxm}] 1.05                ;# irb2
+foreach k {0 1} side {-1 1} {
+    set x [expr {$xm2 + ($k - 0.5) * $dxm}]
+    rect m1 [expr {$x - 0.115}] [expr {$side * ($MRB_W / 2.0 + 0.25)}] [expr {$x + 0.115}] [expr {$side * $ypm}]
+    via v1 $x [expr {$side * $ypm}]
+    rect m2 $X_IRB2 [expr {$side * $ypm - 0.2}] [expr {$xm2 + 0.5}] [expr {$side * $ypm + 0.2}]
+}
+riser $X_IRB2 [expr {-$ypm - 0.3}] [expr {$ypm + 0.3}] [expr {-$ypm}] 0.8 $ypm
+
+# M2/M3: one common-centroid row on the source net vss
+set p23 [cc_pattern M2 $M2_NF x g2 M3 $M3_NF ib2 ib2 vss $NDUM]
+set wf23 [expr {double($M2_W) / $M2_NF}]
+if {abs($wf23 - double($M3_W) / $M3_NF) > 1e-6} { error "M2 and M3 need one finger width" }
+set x23 31.0
+set row23 [mos_row m23 nfet_01v8 $p23 $M23_L $wf23 vss $x23 0 \
+    {vss -1.45 x 0 ib2 1.45} {vss g2 ib2} {vss g2 ib2} \
+    [list g2 [list $X_G2 $X_G2] ib2 [list $X_IB2 $X_IB2]]]
+set x23_end [lindex $row23 2]
+
+# Mc2 beside M2: its source bar x continues the M2 drain bar at the same height
+set X_VSS2 [expr {$x23_end + 0.5}]
+set xc2 [expr {$x23_end + 1.6}]
+set pc2 [plain_pattern Mc2 $MC2_NF dn vcas]
+set wfc2 [expr {double($MC2_W) / $MC2_NF}]
+set rowc2 [mos_row mc2 nfet_01v8 $pc2 $MC2_L $wfc2 x $xc2 0 \
+    {dn -1.45 x 0} {vcas} {vcas} [list x [list $x23_end $x23_end]]]
+set xc2_end [lindex $rowc2 2]
+set X_DN [expr {$xc2 + 0.5}]
+set X_VCAS [expr {$xc2_end + 0.5}]
+set ygt [expr {$wfc2 / 2.0 + 0.825}]
+riser $X_VCAS [expr {-$ygt - 0.3}] [expr {$ygt + 0.3}] [expr {-$ygt}] $ygt
+rect m2 [expr {$xc2_end - 0.3}] [expr {$ygt - 0.2}] $X_VCAS [expr {$ygt + 0.2}]
+rect m2 [expr {$xc2_end - 0.3}] [expr {-$ygt - 0.2}] $X_VCAS [expr {-$ygt + 0.2}]
+
+# ---- capacitors: Cc2 (left) and Cc1 (right), side by side above the row ----
+# Generator geometry (cell origin at the plate centre): bottom plate (metal 3)
+# +-16.68 x +-15.95, top plate (metal 4) x -16.285..14.825, y +-15.555.
+set ycap [expr {13.6 + $CC_L / 2.0 + 0.2}]
+set xcc1 43.0
+set xcc2 [expr {$xcc1 - 34.0}]
+set cap [device ccap sky130_fd_pr__cap_mim_m3_1 [list w $CC_W l $CC_L nx 1 ny 1]]
+place $cap $xcc2 $ycap
+place $cap $xcc1 $ycap
+set ycb [expr {$ycap - $CC_L / 2.0 - 0.2}]     ;# bottom edge of the bottom plates
+
+# ---- the nets between blocks ----
+set yb10 [dict get [lindex $row10 0] in]
+# in: the M1/M0 sources and dummy gates, Rs' top end, Cc1's bottom plate
+set ys {}; foreach b [dict get [lindex $row10 0] in] { lappend ys [lindex $b 0] }
+set ylo [lmin $ys]
+riser $X_IN [expr {$ylo - 0.3}] [expr {$Y_CAP + 0.2}] {*}$ys $yrs
+rect m3 [expr {$X_IN - 0.2}] [expr {$Y_CAP - 0.2}] [expr {$xcc1 - 15.5}] [expr {$Y_CAP + 0.2}]
+rect m3 [expr {$xcc1 - 16.0}] [expr {$Y_CAP - 0.2}] [expr {$xcc1 - 15.5}] [expr {$ycb + 0.6}]
+rect m2 $xr [expr {$yrs - 0.25}] $X_IN [expr {$yrs + 0.25}]
+via v1 $xr $yrs
+# g1: the M1 gates, MRB1's drain, Cc2's top plate
+set ys {}; foreach b [dict get [lindex $row10 0] g1] { lappend ys [lindex $b 0] }
+riser $X_G1 [expr {[lmin $ys] - 0.3}] $Y_CAP {*}$ys -0.8
+via v3 $X_G1 [expr {$Y_CAP - 0.2}]
+rect m4 [expr {$X_G1 - 0.3}] [expr {$Y_CAP - 0.4}] [expr {$X_G1 + 0.3}] [expr {$ycap - 12.0}]
+# ib1: the M0 drains and gates, MRB1's source and n-well
+set ys {}; foreach b [dict get [lindex $row10 0] ib1] { lappend ys [lindex $b 0] }
+riser $X_IB1 [expr {[lmin $ys] - 0.3}] [expr {[lmax $ys] + 0.3}] {*}$ys 0
+# g2: Cc1's top plate straight down to the M2 gates, and MRB2's drain
+set ys {}; foreach b [dict get [lindex $row23 0] g2] { lappend ys [lindex $b 0] }
+riser $X_G2 [expr {[lmin $ys] - 0.3}] $Y_CAP {*}$ys -0.8
+via v3 $X_G2 [expr {$Y_CAP - 0.2}]
+rect m4 [expr {$X_G2 - 0.3}] [expr {$Y_CAP - 0.4}] [expr {$X_G2 + 0.3}] [expr {$ycap - 12.0}]
+# ib2: the M3 drains and gates, MRB2's source
+set ys {}; foreach b [dict get [lindex $row23 0] ib2] { lappend ys [lindex $b 0] }
+riser $X_IB2 [expr {[lmin $ys] - 0.3}] [expr {[lmax $ys] + 0.3}] {*}$ys 0
+# vss: the M2/M3 sources and dummies down to the rail; Rs' bottom end; Cc2's bottom plate
+set ys {}; foreach b [dict get [lindex $row23 0] vss] { lappend ys [lindex $b 0] }
+riser $X_VSS2 [expr {$Y_VSS - 0.3}] [expr {[lmax $ys] + 0.3}] {*}$ys $Y_VSS
+foreach y $ys { rect m2 [expr {$x23_end - 0.3}] [expr {$y - 0.2}] $X_VSS2 [expr {$y + 0.2}] }
+via v1 $xr [expr {-$yrs}]
+rect m2 $xr [expr {-$yrs}] [expr {$xr + 0.4}] $Y_VSS
+set X_GR_L -10.0
+set X_GR_R [expr {$xcc1 + 18.5}]
+rect m2 $X_GR_L [expr {$Y_VSS - 0.3}] $X_GR_R [expr {$Y_VSS + 0.3}]
+riser $X_CAPB $Y_VSS [expr {$ycb + 0.6}] $Y_VSS
+
+# ---- RD1 / RD2: RD_SEG series bars each, interdigitated, a dummy bar at each end ----
+# Rows from the top: dummy, then A B B A (RD_SEG 2) or A B A B ... , dummy.
+# RD1 runs dp -> vdd, RD2 dn -> vdd; the bars join at alternate ends.
+set segl [expr {double($RD_L) / $RD_SEG}]
+set rd [device rd sky130_fd_pr__res_generic_po [list w $RD_W l $segl nx 1 m 1 guard 0]]
+set xrd 30.0
+set hl [expr {$segl / 2.0 + 2.15}]      ;# half length of a bar with its heads
+set xe [expr {$segl / 2.0 + 1.1}]       ;# end contact's centre from the bar's centre
+set pitch [expr {$RD_W + 1.0}]
+set order {}
+for {set i 0} {$i < $RD_SEG} {incr i} {
+    if {$i % 2 == 0} { lappend order A B } else { lappend order B A }
+}
+set y [expr {$Y_VSS - 4.0}]
+rect poly [expr {$xrd - $hl}] [expr {$y - $RD_W / 2.0}] [expr {$xrd + $hl}] [expr {$y + $RD_W / 2.0}]
+set ya {}; set yb {}
+foreach u $order {
+    set y [expr {$y - $pitch}]
+    place $rd $xrd $y 90
+    if {$u eq "A"} { lappend ya $y } else { lappend yb $y }
+}
+set y [expr {$y - $pitch}]
+rect poly [expr {$xrd - $hl}] [expr {$y - $RD_W / 2.0}] [expr {$xrd + $hl}] [expr {$y + $RD_W / 2.0}]
+set XL [expr {$xrd - $xe}]
+set XR [expr {$xrd + $xe}]
+# a string of bars: the first bar's `first` end is the terminal, joins alternate
+# ends; joins on the right use metal 2 (they pass over the other string's ends)
+proc rd_string {ys first XL XR term_net} {
+    set side $first
+    set ends {}
+    for {set i 0} {$i < [llength $ys]} {incr i} {
+        set y [lindex $ys $i]
+        if {$i == 0} { lappend ends [list [expr {$side eq "L" ? $XL : $XR}] $y] }
+        set other [expr {$side eq "L" ? "R" : "L"}]
+        if {$i + 1 < [llength $ys]} {
+            set y2 [lindex $ys [expr {$i + 1}]]
+            set xj [expr {$other eq "L" ? $XL : $XR}]
+            via v1 $xj $y; via v1 $xj $y2
+            rect m2 [expr {$xj - 0.2}] $y [expr {$xj + 0.2}] $y2
+        } else {
+            lappend ends [list [expr {$other eq "L" ? $XL : $XR}] $y]
+        }
+        set side $other
+    }
+    return $ends
+}
+set ea [rd_string $ya L $XL $XR dp]
+set eb [rd_string $yb R $XL $XR dn]
+# RD1: dp at the top-left end, up the dp riser into the M1 drain bar
+lassign [lindex $ea 0] x y
+via v1 $x $y; via v2 $x $y
+set ydp [bary $row10 dp]
+rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $ydp
+rect m3 [expr {$x - 0.2}] [expr {$ydp - 0.2}] [expr {$x + 0.2}] [expr {$ydp + 0.2}]
+via v2 $x $ydp
+set X_DP $x
+# RD2: dn at the right end of its first bar, by metal 1 to the dn riser under Mc2
+lassign [lindex $eb 0] x y
+rect m1 [expr {$x - 0.3}] [expr {$y - 0.2}] $X_DN [expr {$y + 0.2}]
+via v1 $X_DN $y; via v2 $X_DN $y
+set ydn [bary $rowc2 dn]
+riser $X_DN $y $ydn $ydn
+# vdd: the other ends, down to the vdd rail; an end on the right steps out on
+# metal 1 first, clear of the joins' metal 2 at the bars' ends
+set vx {}
+foreach e [list [lindex $ea 1] [lindex $eb 1]] {
+    lassign $e x y
+    if {$x > $xrd} {
+        rect m1 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 1.5}] [expr {$y + 0.2}]
+        set x [expr {$x + 1.5}]
+    }
+    via v1 $x $y
+    rect m2 [expr {$x - 0.2}] $Y_VDD [expr {$x + 0.2}] $y
+    lappend vx $x
+}
+rect m2 [expr {[lmin $vx] - 0.2}] [expr {$Y_VDD - 0.3}] [expr {[lmax $vx] + 0.2}] [expr {$Y_VDD + 0.3}]
+set Y_BOT [expr {$Y_VDD - 1.5}]
+
+# ---- one guard ring: substrate ties to vss around everything ----
+set Y_TOP [expr {$ycap + $CC_L / 2.0 + 1.5}]
+box values [g $X_GR_L]um [g $Y_BOT]um [g $X_GR_R]um [g $Y_TOP]um
+sky130::guard_ring_draw psc psd
+foreach x [list $X_GR_L $X_GR_R] {
+    via mcon $x $Y_VSS
+    via v1 $x $Y_VSS
+}
+
+# ---- labels: the ports in the schematic's order, and the inner nets probed by the benches ----
+set ymid [expr {($Y_CAP + 6.0) / 2.0}]
+pin in    m2 [expr {$X_IN - 3.0}] $yrs 1
+pin dp    m3 $X_DP [expr {$Y_VSS - 2.0}] 2
+pin dn    m3 $X_DN [expr {$Y_VSS - 2.0}] 3
+pin ib1   m3 $X_IB1 0 4
+pin ib2   m3 $X_IB2 0 5
+pin irb1  m3 $X_IRB1 0 6
+pin irb2  m3 $X_IRB2 0 7
+pin vcas  m3 $X_VCAS 0 8
+pin vdd   m2 [expr {$xrd}] $Y_VDD 9
+pin vss   m2 [expr {$X_GR_L + 2.0}] $Y_VSS 10
+pin g1    m3 $X_G1 $ymid
+pin g2    m3 $X_G2 $ymid
+pin x     m2 [expr {$x23_end + 0.8}] 0
+
+select top cell
+save tia_core
+gds write tia_core.gds
+puts "tia_core: [box width] x [box height] (internal units), written to $outdir"
+quit -noprompt
