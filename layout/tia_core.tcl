@@ -41,6 +41,14 @@ proc rect {layer x1 y1 x2 y2} {
                [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
     paint $layer
 }
+# a via1 whose metal-1 enclosure grows along y (columns and gate stubs sit
+# 0.46 um apart, too close for the kit's via1, which grows metal 1 along x)
+proc via1v {x y} {
+    set x [g $x]; set y [g $y]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2   [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
 # a via (mcon v1 v2 v3) centred at x y, drawn by the kit's via procedures
 proc via {kind x y} {
     set s [dict get {mcon 0.17 v1 0.26 v2 0.28 v3 0.32} $kind]
@@ -209,7 +217,7 @@ proc mos_row {name model pieces L wf src x0 yc rows top bot ext} {
     # sources and drains: a via from each column's metal-1 to its net's bar
     foreach cx $colx cn $coln {
         if {![dict exists $rows $cn]} { error "$name: no bar for net $cn" }
-        via v1 $cx [expr {$yc + [dict get $rows $cn]}]
+        via1v $cx [expr {$yc + [dict get $rows $cn]}]
     }
     dict for {net dy} $rows {
         set x1 $xmin; set x2 $xmax
@@ -236,7 +244,7 @@ proc mos_row {name model pieces L wf src x0 yc rows top bot ext} {
             foreach x $fx n $fnet sd $fside {
                 if {$n ne $net || $sd != $side} continue
                 rect m1 [expr {$x - 0.115}] [expr {$yc + $side * $pad}] [expr {$x + 0.115}] $y
-                via v1 $x $y
+                via1v $x $y
             }
             incr i
         }
@@ -268,8 +276,7 @@ set X_IRB2 25.8
 set X_G2   29.2
 set X_IB2  30.0
 set X_DP   21.0
-set X_CAPB -7.2    ;# vss strap from Cc2's bottom plate
-set Y_CAP  12.8    ;# risers that feed a capacitor stop here, below the plates
+set Y_CAP  12.4    ;# risers that feed a capacitor stop here, 1.6 um below the plates
 set Y_VSS  -9.0    ;# vss rail (metal 2)
 set Y_VDD  -31.0   ;# vdd rail (metal 2)
 
@@ -281,7 +288,7 @@ set xm 1.65
 place $mrb1 $xm 0
 set dxm [expr {$MRB_L + 0.29}]
 set ring_l [expr {$xm - 1.36}]   ;# the n-well tap ring's left side (generator geometry)
-foreach c {0 1 2} n {g1 ib1 irb1} dy {-0.8 0 0.8} { via v1 [expr {$xm + ($c - 1) * $dxm}] $dy }
+foreach c {0 1 2} n {g1 ib1 irb1} dy {-0.8 0 0.8} { via1v [expr {$xm + ($c - 1) * $dxm}] $dy }
 rect m2 [expr {$xm - $dxm}] -1.05 $X_G1 -0.55        ;# g1
 rect m2 $ring_l -0.25 $X_IB1 0.25                  ;# ib1, from the tap ring
 via v1 $ring_l 0
@@ -290,7 +297,7 @@ set ypm [expr {$wf / 2.0 + 0.825}]
 foreach k {0 1} side {-1 1} {
     set x [expr {$xm + ($k - 0.5) * $dxm}]
     rect m1 [expr {$x - 0.115}] [expr {$side * ($wf / 2.0 + 0.25)}] [expr {$x + 0.115}] [expr {$side * $ypm}]
-    via v1 $x [expr {$side * $ypm}]
+    via1v $x [expr {$side * $ypm}]
     rect m2 $X_IRB1 [expr {$side * $ypm - 0.2}] [expr {$xm + 0.5}] [expr {$side * $ypm + 0.2}]
 }
 riser $X_IRB1 [expr {-$ypm - 0.3}] [expr {$ypm + 0.3}] [expr {-$ypm}] 0.8 $ypm
@@ -315,14 +322,14 @@ if {$x10_end > $X_IN - 0.5} { error "M1/M0 row runs into the in riser (ends at $
 set mrb2 [device mrb2 sky130_fd_pr__nfet_01v8 [list w $MRB_W l $MRB_L nf 2 m 1 guard 0]]
 set xm2 27.3
 place $mrb2 $xm2 0
-foreach c {0 1 2} dy {-0.8 0 0.8} { via v1 [expr {$xm2 + ($c - 1) * $dxm}] $dy }
+foreach c {0 1 2} dy {-0.8 0 0.8} { via1v [expr {$xm2 + ($c - 1) * $dxm}] $dy }
 rect m2 [expr {$xm2 - $dxm}] -1.05 $X_G2 -0.55               ;# g2
 rect m2 $xm2 -0.25 $X_IB2 0.25                                ;# ib2
 rect m2 $X_IRB2 0.55 [expr {$xm2 + $dxm}] 1.05                ;# irb2
 foreach k {0 1} side {-1 1} {
     set x [expr {$xm2 + ($k - 0.5) * $dxm}]
     rect m1 [expr {$x - 0.115}] [expr {$side * ($MRB_W / 2.0 + 0.25)}] [expr {$x + 0.115}] [expr {$side * $ypm}]
-    via v1 $x [expr {$side * $ypm}]
+    via1v $x [expr {$side * $ypm}]
     rect m2 $X_IRB2 [expr {$side * $ypm - 0.2}] [expr {$xm2 + 0.5}] [expr {$side * $ypm + 0.2}]
 }
 riser $X_IRB2 [expr {-$ypm - 0.3}] [expr {$ypm + 0.3}] [expr {-$ypm}] 0.8 $ypm
@@ -353,24 +360,31 @@ rect m2 [expr {$xc2_end - 0.3}] [expr {$ygt - 0.2}] $X_VCAS [expr {$ygt + 0.2}]
 rect m2 [expr {$xc2_end - 0.3}] [expr {-$ygt - 0.2}] $X_VCAS [expr {-$ygt + 0.2}]
 
 # ---- capacitors: Cc2 (left) and Cc1 (right), side by side above the row ----
-# Generator geometry (cell origin at the plate centre): bottom plate (metal 3)
-# +-16.68 x +-15.95, top plate (metal 4) x -16.285..14.825, y +-15.555.
-set ycap [expr {13.6 + $CC_L / 2.0 + 0.2}]
+# Generator geometry (cell origin at the plate centre, here turned by 180
+# degrees): bottom plate (metal 3) +-(CC_W/2 + 0.93) x +-(CC_L/2 + 0.2); the
+# generator brings it up to a metal-4 strip at its side, 16.42 um left of the
+# centre; the top plate (metal 4) starts 14.825 um left of the centre. Every
+# connection is made on metal 4: metal 3 keeps 1.34 um clear of a MIM.
+set ycap [expr {14.0 + $CC_L / 2.0 + 0.2}]
 set xcc1 43.0
-set xcc2 [expr {$xcc1 - 34.0}]
+set xcc2 [expr {$xcc1 - $CC_W - 3.5}]   ;# MIM to the other bottom plate >= 1.34 um
 set cap [device ccap sky130_fd_pr__cap_mim_m3_1 [list w $CC_W l $CC_L nx 1 ny 1]]
-place $cap $xcc2 $ycap
-place $cap $xcc1 $ycap
+place $cap $xcc2 $ycap 180
+place $cap $xcc1 $ycap 180
 set ycb [expr {$ycap - $CC_L / 2.0 - 0.2}]     ;# bottom edge of the bottom plates
+set xs1 [expr {$xcc1 - $CC_W / 2.0 - 0.67}]     ;# Cc1's bottom-plate strip (in)
+set xs2 [expr {$xcc2 - $CC_W / 2.0 - 0.67}]     ;# Cc2's bottom-plate strip (vss)
+set X_CAPB $xs2
 
 # ---- the nets between blocks ----
 set yb10 [dict get [lindex $row10 0] in]
 # in: the M1/M0 sources and dummy gates, Rs' top end, Cc1's bottom plate
 set ys {}; foreach b [dict get [lindex $row10 0] in] { lappend ys [lindex $b 0] }
 set ylo [lmin $ys]
-riser $X_IN [expr {$ylo - 0.3}] [expr {$Y_CAP + 0.2}] {*}$ys $yrs
-rect m3 [expr {$X_IN - 0.2}] [expr {$Y_CAP - 0.2}] [expr {$xcc1 - 15.5}] [expr {$Y_CAP + 0.2}]
-rect m3 [expr {$xcc1 - 16.0}] [expr {$Y_CAP - 0.2}] [expr {$xcc1 - 15.5}] [expr {$ycb + 0.6}]
+riser $X_IN [expr {$ylo - 0.3}] $Y_CAP {*}$ys $yrs
+via v3 $X_IN [expr {$Y_CAP - 0.2}]
+rect m4 [expr {$X_IN - 0.3}] [expr {$Y_CAP - 0.4}] [expr {$xs1 + 0.24}] [expr {$Y_CAP}]
+rect m4 [expr {$xs1 - 0.24}] [expr {$Y_CAP - 0.4}] [expr {$xs1 + 0.24}] [expr {$ycb + 1.0}]
 rect m2 $xr [expr {$yrs - 0.25}] $X_IN [expr {$yrs + 0.25}]
 via v1 $xr $yrs
 # g1: the M1 gates, MRB1's drain, Cc2's top plate
@@ -398,7 +412,9 @@ rect m2 $xr [expr {-$yrs}] [expr {$xr + 0.4}] $Y_VSS
 set X_GR_L -10.0
 set X_GR_R [expr {$xcc1 + 18.5}]
 rect m2 $X_GR_L [expr {$Y_VSS - 0.3}] $X_GR_R [expr {$Y_VSS + 0.3}]
-riser $X_CAPB $Y_VSS [expr {$ycb + 0.6}] $Y_VSS
+riser $X_CAPB $Y_VSS $Y_CAP $Y_VSS
+via v3 $X_CAPB [expr {$Y_CAP - 0.2}]
+rect m4 [expr {$X_CAPB - 0.24}] [expr {$Y_CAP - 0.4}] [expr {$X_CAPB + 0.24}] [expr {$ycb + 1.0}]
 
 # ---- RD1 / RD2: RD_SEG series bars each, interdigitated, a dummy bar at each end ----
 # Rows from the top: dummy, then A B B A (RD_SEG 2) or A B A B ... , dummy.
@@ -478,7 +494,21 @@ foreach e [list [lindex $ea 1] [lindex $eb 1]] {
 rect m2 [expr {[lmin $vx] - 0.2}] [expr {$Y_VDD - 0.3}] [expr {[lmax $vx] + 0.2}] [expr {$Y_VDD + 0.3}]
 set Y_BOT [expr {$Y_VDD - 1.5}]
 
-# ---- one guard ring: substrate ties to vss around everything ----
+# ---- substrate taps: one strip under the device row (every n-diffusion within
+# 15 um of a tap), and one guard ring around everything, both on vss ----
+set Y_TAP -7.0
+set x1 [expr {$X_GR_L + 1.0}]; set x2 [expr {$X_GR_R - 1.0}]
+# the strip stops short of Rs' poly on either side
+foreach {a b} [list $x1 [expr {$xr - $RS_W / 2.0 - 0.7}] [expr {$xr + $RS_W / 2.0 + 0.7}] $x2] {
+    rect li  $a [expr {$Y_TAP - 0.085}] $b [expr {$Y_TAP + 0.085}]
+    rect psd $a [expr {$Y_TAP - 0.085}] $b [expr {$Y_TAP + 0.085}]
+    rect psc [expr {$a + 0.3}] [expr {$Y_TAP - 0.085}] [expr {$b - 0.3}] [expr {$Y_TAP + 0.085}]
+}
+foreach x [list [expr {$x1 + 1.0}] 15.0 35.0 [expr {$x2 - 1.0}]] {
+    via mcon $x $Y_TAP
+    rect m1 [expr {$x - 0.15}] $Y_TAP [expr {$x + 0.15}] $Y_VSS
+    via v1 $x $Y_VSS
+}
 set Y_TOP [expr {$ycap + $CC_L / 2.0 + 1.5}]
 box values [g $X_GR_L]um [g $Y_BOT]um [g $X_GR_R]um [g $Y_TOP]um
 sky130::guard_ring_draw psc psd
