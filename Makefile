@@ -2,6 +2,7 @@
 #   make netlists   leaf netlists from the xschem schematics into build/
 #   make eye        the main job: PRBS7 eyes at typical for 30 and 300 uA, with a plot
 #   make layout     the input core's layout (Magic) into build/layout/tia_core.gds
+#   make layout-plot  its picture, docs/tia_core_layout.png
 #   make test       what CI runs: unit tests, then signoff on each configuration
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -28,6 +29,14 @@ layout:
 	@rm -f build/layout/tia_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl </dev/null
 	@test -s build/layout/tia_core.gds || { echo "layout/tia_core.tcl wrote no GDS"; exit 1; }
+
+# its picture for the datasheet, drawn by KLayout's Python module
+KLAYOUT_PY ?= $(PYTHON_EXE)
+.PHONY: layout-plot
+layout-plot: layout
+	@test -n "$(KLAYOUT_PY)" || { echo "set PYTHON_EXE (or KLAYOUT_PY) to a Python with the klayout module"; exit 1; }
+	$(KLAYOUT_PY) tools/plot_layout.py --gds build/layout/tia_core.gds \
+	  --lyp $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp --out docs/tia_core_layout.png
 
 # ---- Python for the project's own scripts and tests: a venv inside build/ ----
 VENV   := build/venv
