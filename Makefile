@@ -79,7 +79,7 @@ test: unit signoff
 unit: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "---- signoff run $$c"; \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$c; \

@@ -340,7 +340,7 @@ set wf23 [expr {double($M2_W) / $M2_NF}]
 if {abs($wf23 - double($M3_W) / $M3_NF) > 1e-6} { error "M2 and M3 need one finger width" }
 set x23 31.0
 set row23 [mos_row m23 nfet_01v8 $p23 $M23_L $wf23 vss $x23 0 \
-    {vss -1.45 x 0 ib2 1.45} {vss g2 ib2} {vss g2 ib2} \
+    {vss -1.45 x 0 ib2 1.45} {g2 vss ib2} {g2 vss ib2} \
     [list g2 [list $X_G2 $X_G2] ib2 [list $X_IB2 $X_IB2]]]
 set x23_end [lindex $row23 2]
 
