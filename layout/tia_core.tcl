@@ -91,12 +91,15 @@ proc xcentres {cell layers} {
     set f [open $cell.mag]
     set on 0
     set xs {}
+    set unit 0.01                     ;# lambda is 10 nm unless the file says otherwise
     while {[gets $f line] >= 0} {
-        if {[string match "<< * >>" $line]} {
+        if {[lindex $line 0] eq "magscale"} {
+            set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
+        } elseif {[string match "<< * >>" $line]} {
             set on [expr {[lsearch $layers [lindex $line 1]] >= 0}]
         } elseif {$on && [lindex $line 0] eq "rect"} {
             lassign [lrange $line 1 4] x1 y1 x2 y2
-            lappend xs [expr {($x1 + $x2) * 0.005 / 2.0}]
+            lappend xs [expr {($x1 + $x2) * $unit / 2.0}]
         }
     }
     close $f
@@ -105,6 +108,25 @@ proc xcentres {cell layers} {
         if {[llength $u] == 0 || $x - [lindex $u end] > 0.01} { lappend u $x }
     }
     return $u
+}
+# the gate contacts of a saved cell: {x side} with side 1 above the diffusion, -1 below
+proc gatepads {cell} {
+    set f [open $cell.mag]
+    set on 0
+    set unit 0.01
+    set pads {}
+    while {[gets $f line] >= 0} {
+        if {[lindex $line 0] eq "magscale"} {
+            set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
+        } elseif {[string match "<< * >>" $line]} {
+            set on [expr {[lindex $line 1] eq "polycont"}]
+        } elseif {$on && [lindex $line 0] eq "rect"} {
+            lassign [lrange $line 1 4] x1 y1 x2 y2
+            lappend pads [list [expr {($x1 + $x2) * $unit / 2.0}] [expr {$y1 + $y2 > 0 ? 1 : -1}]]
+        }
+    }
+    close $f
+    return $pads
 }
 proc place {cell x y {orient 0}} {
     box values 0 0 0 0
@@ -195,6 +217,7 @@ proc mos_row {name model pieces L wf src x0 yc rows top bot ext} {
         # the columns and fingers where the generator drew them
         set cx [xcentres $cell {ndiffc pdiffc}]
         set gx [xcentres $cell {nmos pmos}]
+        set pads [gatepads $cell]
         if {[llength $cx] != $nf + 1 || [llength $gx] != $nf} { error "$cell: [llength $cx] columns, [llength $gx] gates" }
         set off [expr {$x - [lindex $cx 0]}]
         place $cell $off $yc
@@ -205,8 +228,16 @@ proc mos_row {name model pieces L wf src x0 yc rows top bot ext} {
         for {set k 0} {$k < $nf} {incr k} {
             lappend fx [expr {$off + [lindex $gx $k]}]
             lappend fnet [lindex $fings $k]
-            # the generator puts the gate contact of an even finger below, of an odd one above
-            lappend fside [expr {$k % 2 ? 1 : -1}]
+            # the finger's gate contacts as drawn: one side (alternating, for
+            # short gates in a strip) or both; each gets a stub to its bar
+            set sides {}
+            foreach pd $pads {
+                if {abs([lindex $pd 0] - [lindex $gx $k]) < 0.1 && [lsearch $sides [lindex $pd 1]] < 0} {
+                    lappend sides [lindex $pd 1]
+                }
+            }
+            if {[llength $sides] == 0} { error "$cell: finger $k has no gate contact" }
+            lappend fside $sides
         }
         set x [expr {[lindex $colx end] + $gap}]
     }
@@ -242,7 +273,7 @@ proc mos_row {name model pieces L wf src x0 yc rows top bot ext} {
             rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
             dict lappend bars $net [list $y $x1 $x2]
             foreach x $fx n $fnet sd $fside {
-                if {$n ne $net || $sd != $side} continue
+                if {$n ne $net || [lsearch $sd $side] < 0} continue
                 rect m1 [expr {$x - 0.115}] [expr {$yc + $side * $pad}] [expr {$x + 0.115}] $y
                 via1v $x $y
             }
@@ -250,8 +281,10 @@ proc mos_row {name model pieces L wf src x0 yc rows top bot ext} {
         }
     }
     foreach n $fnet sd $fside {
-        set nets [expr {$sd > 0 ? $top : $bot}]
-        if {[lsearch $nets $n] < 0} { error "$name: no gate bar for $n" }
+        foreach side $sd {
+            set nets [expr {$side > 0 ? $top : $bot}]
+            if {[lsearch $nets $n] < 0} { error "$name: no gate bar for $n" }
+        }
     }
     return [list $bars $xmin $xmax]
 }
@@ -261,6 +294,13 @@ proc riser {x y1 y2 args} {
     foreach y $args { via v2 $x $y }
 }
 # the y of a net's bars in a row's result
+# carry a row's bars of one net on to a riser at x beyond the row's end
+proc extend {row net x} {
+    foreach b [dict get [lindex $row 0] $net] {
+        lassign $b y x1 x2
+        rect m2 [expr {$x2 - 0.3}] [expr {$y - 0.2}] $x [expr {$y + 0.2}]
+    }
+}
 proc bary {row net} { set r {}; foreach b [dict get [lindex $row 0] $net] { lappend r [lindex $b 0] }; return $r }
 
 # ---- the top cell ----
@@ -271,13 +311,14 @@ box values 0 0 0 0
 set X_IRB1 -0.8
 set X_IB1  7.7
 set X_G1   8.5
-set X_IN   25.0
-set X_IRB2 25.8
-set X_G2   29.2
-set X_IB2  30.0
 set X_DP   21.0
 set Y_CAP  12.4    ;# risers that feed a capacitor stop here, 1.6 um below the plates
-set Y_VSS  -9.0    ;# vss rail (metal 2)
+# the device row reaches this far from y = 0 (widest finger, three gate bars)
+set wfmax [tcl::mathfunc::max [expr {double($M1_W) / $M1_NF}] [expr {double($M2_W) / $M2_NF}] \
+    [expr {double($MC2_W) / $MC2_NF}] $MRB_W]
+set hrow [expr {$wfmax / 2.0 + 0.825 + 2 * 0.75 + 0.2}]
+set Y_TAP [expr {min(-7.0, -$hrow - 1.5)}]   ;# substrate tap strip under the row
+set Y_VSS [expr {$Y_TAP - 2.0}]             ;# vss rail (metal 2)
 set Y_VDD  -31.0   ;# vdd rail (metal 2)
 
 # MRB1 and its replica MRB1R: one two-finger pfet strip in its own n-well, whose
@@ -314,13 +355,19 @@ set wf10 [expr {double($M1_W) / $M1_NF}]
 if {abs($wf10 - double($M0_W) / $M0_NF) > 1e-6} { error "M1 and M0 need one finger width" }
 set row10 [mos_row m10 nfet_01v8 $p10 $M10_L $wf10 in 9.0 0 \
     {dp -1.45 in 0 ib1 1.45} {in g1 ib1} {in g1 ib1} \
-    [list ib1 [list $X_IB1 $X_IB1] g1 [list $X_G1 $X_G1] in [list $X_IN $X_IN]]]
+    [list ib1 [list $X_IB1 $X_IB1] g1 [list $X_G1 $X_G1]]]
 set x10_end [lindex $row10 2]
-if {$x10_end > $X_IN - 0.5} { error "M1/M0 row runs into the in riser (ends at $x10_end)" }
+# the risers right of the M1/M0 row, and the blocks after it, follow its length
+set X_IN   [expr {$x10_end + 0.7}]
+set X_IRB2 [expr {$X_IN + 0.8}]
+set xm2    [expr {$X_IRB2 + 1.5}]
+set X_G2   [expr {$xm2 + 1.9}]
+set X_IB2  [expr {$X_G2 + 0.8}]
+set x23    [expr {$X_IB2 + 1.0}]
+extend $row10 in $X_IN
 
 # MRB2 and its replica MRB2R beside M3: columns g2 | ib2 | irb2, both gates irb2
 set mrb2 [device mrb2 sky130_fd_pr__nfet_01v8 [list w $MRB_W l $MRB_L nf 2 m 1 guard 0]]
-set xm2 27.3
 place $mrb2 $xm2 0
 foreach c {0 1 2} dy {-0.8 0 0.8} { via1v [expr {$xm2 + ($c - 1) * $dxm}] $dy }
 rect m2 [expr {$xm2 - $dxm}] -1.05 $X_G2 -0.55               ;# g2
@@ -338,7 +385,6 @@ riser $X_IRB2 [expr {-$ypm - 0.3}] [expr {$ypm + 0.3}] [expr {-$ypm}] 0.8 $ypm
 set p23 [cc_pattern M2 $M2_NF x g2 M3 $M3_NF ib2 ib2 vss $NDUM]
 set wf23 [expr {double($M2_W) / $M2_NF}]
 if {abs($wf23 - double($M3_W) / $M3_NF) > 1e-6} { error "M2 and M3 need one finger width" }
-set x23 31.0
 set row23 [mos_row m23 nfet_01v8 $p23 $M23_L $wf23 vss $x23 0 \
     {vss -1.45 x 0 ib2 1.45} {g2 vss ib2} {g2 vss ib2} \
     [list g2 [list $X_G2 $X_G2] ib2 [list $X_IB2 $X_IB2]]]
@@ -366,7 +412,7 @@ rect m2 [expr {$xc2_end - 0.3}] [expr {-$ygt - 0.2}] $X_VCAS [expr {-$ygt + 0.2}
 # centre; the top plate (metal 4) starts 14.825 um left of the centre. Every
 # connection is made on metal 4: metal 3 keeps 1.34 um clear of a MIM.
 set ycap [expr {14.0 + $CC_L / 2.0 + 0.2}]
-set xcc1 43.0
+set xcc1 [expr {$X_IN + 18.0}]   ;# Cc1's bottom-plate strip just right of the in riser
 set xcc2 [expr {$xcc1 - $CC_W - 3.5}]   ;# MIM to the other bottom plate >= 1.34 um
 set cap [device ccap sky130_fd_pr__cap_mim_m3_1 [list w $CC_W l $CC_L nx 1 ny 1]]
 place $cap $xcc2 $ycap 180
@@ -374,7 +420,8 @@ place $cap $xcc1 $ycap 180
 set ycb [expr {$ycap - $CC_L / 2.0 - 0.2}]     ;# bottom edge of the bottom plates
 set xs1 [expr {$xcc1 - $CC_W / 2.0 - 0.67}]     ;# Cc1's bottom-plate strip (in)
 set xs2 [expr {$xcc2 - $CC_W / 2.0 - 0.67}]     ;# Cc2's bottom-plate strip (vss)
-set X_CAPB $xs2
+set X_CAPB [expr {min($xs2, $X_IRB1 - 1.5)}]
+if {$X_G1 < $xcc2 - $CC_W / 2.0 + 2.0} { error "the g1 riser misses Cc2's top plate: the M1/M0 row is too long for this floor plan" }
 
 # ---- the nets between blocks ----
 set yb10 [dict get [lindex $row10 0] in]
@@ -409,12 +456,13 @@ riser $X_VSS2 [expr {$Y_VSS - 0.3}] [expr {[lmax $ys] + 0.3}] {*}$ys $Y_VSS
 foreach y $ys { rect m2 [expr {$x23_end - 0.3}] [expr {$y - 0.2}] $X_VSS2 [expr {$y + 0.2}] }
 via v1 $xr [expr {-$yrs}]
 rect m2 $xr [expr {-$yrs}] [expr {$xr + 0.4}] $Y_VSS
-set X_GR_L -10.0
-set X_GR_R [expr {$xcc1 + 18.5}]
+set X_GR_L [expr {min(-10.0, $xcc2 - $CC_W / 2.0 - 2.5)}]
+set X_GR_R [expr {max($xcc1 + $CC_W / 2.0 + 2.75, $X_VCAS + 2.0)}]
 rect m2 $X_GR_L [expr {$Y_VSS - 0.3}] $X_GR_R [expr {$Y_VSS + 0.3}]
 riser $X_CAPB $Y_VSS $Y_CAP $Y_VSS
 via v3 $X_CAPB [expr {$Y_CAP - 0.2}]
-rect m4 [expr {$X_CAPB - 0.24}] [expr {$Y_CAP - 0.4}] [expr {$X_CAPB + 0.24}] [expr {$ycb + 1.0}]
+rect m4 [expr {$X_CAPB - 0.3}] [expr {$Y_CAP - 0.4}] [expr {$xs2 + 0.24}] [expr {$Y_CAP}]
+rect m4 [expr {$xs2 - 0.24}] [expr {$Y_CAP - 0.4}] [expr {$xs2 + 0.24}] [expr {$ycb + 1.0}]
 
 # ---- RD1 / RD2: RD_SEG series bars each, interdigitated, a dummy bar at each end ----
 # Rows from the top: dummy, then A B B A (RD_SEG 2) or A B A B ... , dummy.
@@ -496,7 +544,6 @@ set Y_BOT [expr {$Y_VDD - 1.5}]
 
 # ---- substrate taps: one strip under the device row (every n-diffusion within
 # 15 um of a tap), and one guard ring around everything, both on vss ----
-set Y_TAP -7.0
 set x1 [expr {$X_GR_L + 1.0}]; set x2 [expr {$X_GR_R - 1.0}]
 # the strip stops short of Rs' poly on either side
 foreach {a b} [list $x1 [expr {$xr - $RS_W / 2.0 - 0.7}] [expr {$xr + $RS_W / 2.0 + 0.7}] $x2] {
@@ -504,7 +551,7 @@ foreach {a b} [list $x1 [expr {$xr - $RS_W / 2.0 - 0.7}] [expr {$xr + $RS_W / 2.
     rect psd $a [expr {$Y_TAP - 0.085}] $b [expr {$Y_TAP + 0.085}]
     rect psc [expr {$a + 0.3}] [expr {$Y_TAP - 0.085}] [expr {$b - 0.3}] [expr {$Y_TAP + 0.085}]
 }
-foreach x [list [expr {$x1 + 1.0}] 15.0 35.0 [expr {$x2 - 1.0}]] {
+foreach x [list [expr {$x1 + 1.0}] [expr {($X_IN + $X_IRB2) / 2.0}] $X_VSS2 [expr {$x2 - 1.0}]] {
     via mcon $x $Y_TAP
     rect m1 [expr {$x - 0.15}] $Y_TAP [expr {$x + 0.15}] $Y_VSS
     via v1 $x $Y_VSS
