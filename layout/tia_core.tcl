@@ -6,7 +6,8 @@
 # Floor plan (x to the right, y up; um):
 #   device row at y = 0:  MRB1 (own n-well) | Rs | M1/M0 array | MRB2 | M2/M3 array | Mc2
 #   above it:             Cc2 (g1 / vss)  |  Cc1 (g2 over in)
-#   below it:             vss rail, then RD1/RD2 interdigitated with dummy bars, vdd rail
+#   below it:             a substrate tap strip, the vss rail, then RD1/RD2
+#                         interdigitated with dummy bars, the vdd rail
 #   around it all:        one substrate guard ring tied to vss
 # Nets that must stay short and light: in (Rs, the M1/M0 sources, Cc1's bottom
 # plate), g2 (Cc1's top plate straight down to the M2 gates), x (one metal-2 bar
