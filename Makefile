@@ -1,6 +1,8 @@
 # rx_frontend: build and test targets.
 #   make netlists   leaf netlists from the xschem schematics into build/
 #   make eye        the main job: PRBS7 eyes at typical for 30 and 300 uA, with a plot
+#   make layout     the input core's layout (Magic) into build/layout/tia_core.gds
+#   make layout-plot  its picture, doc/tia_core_layout.png
 #   make test       what CI runs: unit tests, then signoff on each configuration
 #   make crossings  the block benches once at the crossings, outside CI and make test
 SHELL      := /bin/bash
@@ -20,6 +22,22 @@ build/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ---- the input core's layout: a Magic script with the kit's device generators ----
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+layout:
+	@rm -f build/layout/tia_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl </dev/null
+	@test -s build/layout/tia_core.gds || { echo "layout/tia_core.tcl wrote no GDS"; exit 1; }
+
+# its picture for the datasheet, drawn by KLayout's Python module
+KLAYOUT_PY ?= $(PYTHON_EXE)
+.PHONY: layout-plot
+layout-plot: layout
+	@test -n "$(KLAYOUT_PY)" || { echo "set PYTHON_EXE (or KLAYOUT_PY) to a Python with the klayout module"; exit 1; }
+	$(KLAYOUT_PY) tools/plot_layout.py --gds build/layout/tia_core.gds \
+	  --lyp $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp --out doc/tia_core_layout.png
 
 # ---- Python for the project's own scripts and tests: a venv inside build/ ----
 VENV   := build/venv
@@ -62,7 +80,7 @@ test: unit signoff
 unit: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "---- signoff run $$c"; \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$c; \
