@@ -7,7 +7,7 @@ E {}
 T {bias_tree: every bias current of the front end mirrored from iref (20 uA); vcas from a diode stack fed from vdd through Rc; no loop, no start-up} 0 -560 0 0 0.3 0.3 {}
 T {Ratios: every ratioed MOSFET is at least 8 um wide in total (one model bin) with equal finger widths, so a ratio is an nf ratio.} 0 -520 0 0 0.15 0.15 {}
 T {ib1/ib2: low-voltage cascode mirror; Rcb sets the main devices Vsd (about 0.16 V), so ib1 works down to 0.37 V total Vsd.} 0 -500 0 0 0.15 0.15 {}
-T {Tree current about 0.10 mA including iref and the vcas stack; ib1, ib2, irb2 are delivered to the pins.} 0 -480 0 0 0.15 0.15 {}
+T {Tree current about 0.10 mA including iref and the vcas stack; ib1, ib2 (0.36 mA each), irb2 are delivered to the pins.} 0 -480 0 0 0.15 0.15 {}
 C {devices/iopin.sym} 0 -420 0 0 {name=p1 lab=iref}
 C {devices/iopin.sym} 130 -420 0 0 {name=p2 lab=ib1}
 C {devices/iopin.sym} 260 -420 0 0 {name=p3 lab=ib2}
@@ -161,9 +161,9 @@ C {devices/lab_pin.sym} 1140 70 2 0 {name=l25 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1140 130 2 0 {name=l26 sig_type=std_logic lab=vpc}
 T {Rcb 0.5/90 poly, about 10 kohm: 20 uA x R sets the main devices Vsd near 0.17 V} 1120 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 100 0 0 {name=MP1
-W=192
+W=576
 L=0.5
-nf=48
+nf=144
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -178,10 +178,10 @@ C {devices/lab_pin.sym} 1680 130 2 0 {name=l27 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1640 100 0 0 {name=l28 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1680 70 2 0 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 100 2 0 {name=l30 sig_type=std_logic lab=vdd}
-T {MP1 192/0.5 nf=48: 6x MPr, ib1 = 120 uA} 1640 150 0 0 0.15 0.15 {}
+T {MP1 576/0.5 nf=144: 18x MPr, ib1 = 0.36 mA (0.34 to 0.38 over the corners), three times the old feed for three times the mirror diodes M0 and M3; same density as MPr} 1640 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MPc1
 W=192
-L=0.5
+L=0.25
 nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -197,11 +197,11 @@ C {devices/lab_pin.sym} 120 430 2 0 {name=l31 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l32 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 120 370 2 0 {name=l33 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 120 400 2 0 {name=l34 sig_type=std_logic lab=vdd}
-T {MPc1 192/0.5 nf=48: cascode, Vdsat about 0.1 V, holds ib1 to ib2 within 0.5 pct over 0.5 V of pin difference} 80 450 0 0 0.15 0.15 {}
+T {MPc1 192/0.25 nf=48: cascode, holds ib1 to ib2 within 0.3 pct over 0.36 V of pin difference; its drain loads the input through M0: at 576/0.5 it cost 100 MHz of f_hi (sign-off ac, ss_hot, 300 uA, full-scale code, schematic), so it is a third of the width at half the L; Vsd left at ss_hot, 300 uA: 0.37 V} 80 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 400 0 0 {name=MP2
-W=192
+W=576
 L=0.5
-nf=48
+nf=144
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -216,10 +216,10 @@ C {devices/lab_pin.sym} 640 430 2 0 {name=l35 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 600 400 0 0 {name=l36 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 640 370 2 0 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 400 2 0 {name=l38 sig_type=std_logic lab=vdd}
-T {MP2 192/0.5 nf=48: 6x MPr, ib2 = 120 uA} 600 450 0 0 0.15 0.15 {}
+T {MP2 576/0.5 nf=144: 18x MPr, ib2 = 0.36 mA, equal to MP1} 600 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 400 0 0 {name=MPc2
 W=192
-L=0.5
+L=0.25
 nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 1160 430 2 0 {name=l39 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 1120 400 0 0 {name=l40 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 1160 370 2 0 {name=l41 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1160 400 2 0 {name=l42 sig_type=std_logic lab=vdd}
-T {MPc2 192/0.5 nf=48: cascode, same as MPc1} 1120 450 0 0 0.15 0.15 {}
+T {MPc2 192/0.25 nf=48: cascode, same as MPc1} 1120 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 400 0 0 {name=MPb
 W=64
 L=0.5

@@ -15,6 +15,7 @@ C {devices/iopin.sym} 40 -520 0 0 {name=p8 lab=vcas}
 C {devices/iopin.sym} 40 -480 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 40 -440 0 0 {name=p10 lab=vss}
 T {tia_core: gm-boosted common-gate (M1) / cascoded common-source (M2) input core; floating-mirror bias through subthreshold MOS resistors RB1, RB2} 40 -880 0 0 0.15 0.15 {}
+T {Random dark offset shares below: each device's DC weight on v(outp,outn) (a 1 mV gate step) times its own Vt or R draw in the 30 fixed-seed samples of sign-off dark at ss_cold (schematic); sigma 18.8 mV at ss_cold, 17.6 mV at ss_hot (budget 20)} 40 -860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -760 0 0 {name=M1
 L=0.25
 W=95
@@ -33,11 +34,11 @@ C {devices/lab_pin.sym} 320 -790 0 1 {name=l1 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 280 -760 0 0 {name=l2 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 320 -730 0 1 {name=l3 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 320 -760 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {M1 95/0.25 nf=19: common gate, gm+gmb about 11 mS at 0.6 mA (gm/Id about 16); L 0.25 cuts DIBL so I1 stays 0.56-0.64 mA over supply and photocurrent; 19 fingers to M0 4 (4.75:1) give 0.6 mA at its Vds, 0.25 V above Vgs0} 390 -780 0 0 0.15 0.15 {}
+T {M1 95/0.25 nf=19: common gate, gm+gmb about 11 mS at 0.6 mA (gm/Id about 16); L 0.25 cuts DIBL so I1 stays 0.55-0.67 mA over supply, temperature and photocurrent; 19 fingers to M0 12 (1.58:1) give 0.6 mA from the 0.36 mA feed at its Vds, 0.25 V above Vgs0; its Vt sigma (0.83 mV) gives a 5.6 mV share of the random offset} 390 -780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -620 0 0 {name=M0
 L=0.25
-W=20
-nf=4
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -52,34 +53,34 @@ C {devices/lab_pin.sym} 320 -650 0 1 {name=l5 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 280 -620 0 0 {name=l6 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 320 -590 0 1 {name=l7 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 320 -620 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {M0 20/0.25 nf=4: diode of the floating mirror, 120 uA, same L and 5 um fingers as M1} 390 -640 0 0 0.15 0.15 {}
+T {M0 60/0.25 nf=12: diode of the floating mirror, 0.36 mA, same L and 5 um fingers as M1; three times the old 20 um so its Vt sigma (1.05 mV) no longer leads the random offset (share 12.5 mV at 20 um, 7.2 mV now); longer L would also lengthen M1 at the input} 390 -640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 -480 0 0 {name=Rs
 W=2
-L=16.1
+L=11.5
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -510 0 1 {name=l9 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 300 -450 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {Rs 2/16.1 (400 ohm): V(in) 0.29 V dark, 0.41 V at 300 uA; 1/Rs is 2.5 mS of the 14 mS input conductance; W 2 carries 1 mA} 390 -500 0 0 0.15 0.15 {}
+T {Rs 2/11.5 (285 ohm): carries I1 + I0 (0.96 mA dark): V(in) 0.28 V dark, 0.36 V at 300 uA (tt); lowered from 400 ohm with the 0.36 mA feed so the ib1 source keeps its Vsd; 1/Rs is 3.5 mS of the input conductance (Zt about 0.5 dB lower); W 2 carries 1.3 mA} 390 -500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 -340 0 0 {name=RD1
-W=2
-L=31.5
+W=4
+L=63.9
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -370 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 -310 0 1 {name=l12 sig_type=std_logic lab=dp}
-T {RD1 2/31.5 (780 ohm): gain against the dp pole (780 ohm x 92 fF, 2.2 GHz); 0.47 V drop} 390 -360 0 0 0.15 0.15 {}
+T {RD1 4/63.9 (780 ohm): gain against the dp pole (780 ohm x 92 fF, 2.2 GHz); 0.47 V drop; four times the area of 2/31.5 for half its sigma R/R (0.75 %), a 3.3 mV share of the random offset each instead of 6.6; L 63.9 keeps the value (width offset 0.056 um), so the trim LSB and range stay} 390 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 -200 0 0 {name=RD2
-W=2
-L=31.5
+W=4
+L=63.9
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -230 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 -170 0 1 {name=l14 sig_type=std_logic lab=dn}
-T {RD2 2/31.5: equal to RD1 so the dark offset is set by I1 - I2 only} 390 -220 0 0 0.15 0.15 {}
+T {RD2 4/63.9: equal to RD1 so the dark offset is set by I1 - I2 only} 390 -220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -60 0 0 {name=Cc1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -90 0 1 {name=l15 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l16 sig_type=std_logic lab=in}
@@ -106,7 +107,7 @@ C {devices/lab_pin.sym} 1420 -790 0 1 {name=l19 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1380 -760 0 0 {name=l20 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 1420 -730 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -760 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {M2 110/0.17 nf=22: common source, gm about 10 mS at 0.6 mA; 22 fingers to M3 4 (5.5:1) give I2 = I1 at Vds2 about 0.55 V, below Vgs3, so vcas sits 0.4 V under vdd; L 0.17 keeps Cp at 0.19 pF} 1490 -780 0 0 0.15 0.15 {}
+T {M2 110/0.17 nf=22: common source, gm about 10 mS at 0.6 mA; 22 fingers to M3 12 (1.83:1) give I2 = I1 at Vds2 about 0.55 V, below Vgs3, so vcas sits 0.4 V under vdd; L 0.17 keeps Cp at 0.19 pF (its Vt sigma, 1.03 mV, gives a 7.4 mV share of the random offset, the cost of a smaller Cp)} 1490 -780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -620 0 0 {name=Mc2
 L=0.15
 W=60
@@ -128,8 +129,8 @@ C {devices/lab_pin.sym} 1420 -620 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {Mc2 60/0.15 nf=12: cascode, hides Cgd2 (Miller) and ro2; minimum L, 60 um: wider lowers its Vgs but its Cgs and Csb on x cost bandwidth} 1490 -640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -480 0 0 {name=M3
 L=0.17
-W=20
-nf=4
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -144,7 +145,7 @@ C {devices/lab_pin.sym} 1420 -510 0 1 {name=l27 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 1380 -480 0 0 {name=l28 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 1420 -450 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -480 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {M3 20/0.17 nf=4: diode of the M2 mirror, 120 uA, same L and 5 um fingers as M2} 1490 -500 0 0 0.15 0.15 {}
+T {M3 60/0.17 nf=12: diode of the M2 mirror, 0.36 mA, same L and 5 um fingers as M2; it led the random offset at 20 um (share 13.8 mV), three times the area gives 7.8 mV; it sits behind RB2, so its size costs no Cp} 1490 -500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -340 0 0 {name=MRB1
 L=0.5
 W=3
