@@ -81,10 +81,10 @@ mult=1}
 C {devices/lab_pin.sym} 300 -230 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 -170 0 1 {name=l14 sig_type=std_logic lab=dn}
 T {RD2 4/63.9: equal to RD1 so the dark offset is set by I1 - I2 only} 390 -220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -60 0 0 {name=Cc1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -60 0 0 {name=Cc1 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -90 0 1 {name=l15 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l16 sig_type=std_logic lab=in}
-T {Cc1 31.5x31.5 MIM (2.0 pF): couples in to g2, A = Cc/(Cc+Cp) = 0.91; bottom plate on in keeps its parasitic off g2} 390 -80 0 0 0.15 0.15 {}
+T {Cc1 35.2x35.2 MIM (2.5 pF): couples in to g2, A = Cc/(Cc+Cp) = 0.920 worst (ff_cold, sign-off core_ac, schematic; 0.902 at 31.5 um), margin for the Cp that extraction adds at g2; bottom plate on in keeps its parasitic off g2} 390 -80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 80 0 0 {name=Cc2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 50 0 1 {name=l17 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 300 110 0 1 {name=l18 sig_type=std_logic lab=vss}
