@@ -175,10 +175,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1680 130 2 0 {name=l27 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1640 100 0 0 {name=l28 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1640 100 0 0 {name=l28 sig_type=std_logic lab=vbpf}
 C {devices/lab_pin.sym} 1680 70 2 0 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 100 2 0 {name=l30 sig_type=std_logic lab=vdd}
-T {MP1 576/0.5 nf=144: 18x MPr, ib1 = 0.36 mA (0.34 to 0.38 over the corners), three times the old feed for three times the mirror diodes M0 and M3; same density as MPr} 1640 150 0 0 0.15 0.15 {}
+T {MP1 576/0.5 nf=144: gate on vbpf (filtered vbp), 18x MPr, ib1 = 0.36 mA (0.34 to 0.38 over the corners), three times the old feed for three times the mirror diodes M0 and M3; same density as MPr} 1640 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MPc1
 W=192
 L=0.25
@@ -213,10 +213,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 430 2 0 {name=l35 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 600 400 0 0 {name=l36 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 600 400 0 0 {name=l36 sig_type=std_logic lab=vbpf}
 C {devices/lab_pin.sym} 640 370 2 0 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 400 2 0 {name=l38 sig_type=std_logic lab=vdd}
-T {MP2 576/0.5 nf=144: 18x MPr, ib2 = 0.36 mA, equal to MP1} 600 450 0 0 0.15 0.15 {}
+T {MP2 576/0.5 nf=144: gate on vbpf, 18x MPr, ib2 = 0.36 mA, equal to MP1} 600 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 400 0 0 {name=MPc2
 W=192
 L=0.25
@@ -476,3 +476,31 @@ value=10f}
 C {devices/lab_pin.sym} 2700 1370 0 1 {name=lw5 sig_type=std_logic lab=irb2}
 C {devices/lab_pin.sym} 2700 1430 0 1 {name=lw6 sig_type=std_logic lab=vss}
 T {wire load (estimate): the nA line to the core's RB2 replica} 2740 1390 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_po.sym} 2200 100 0 0 {name=Rf
+W=0.5
+L=1000
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2200 70 2 0 {name=lf1 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2200 130 2 0 {name=lf3 sig_type=std_logic lab=vbpf}
+T {Rf 0.5/1000 poly, about 110 kohm: feeds only gates, no DC drop; with MCf and the MP1, MP2 gates (about 6 pF) a low-pass near 0.2 MHz on the feeds' gate line vbpf, so the reference chain's noise (MN0, MNp, MPr, 18 times larger at ib1, which flows into the input) is filtered: noise 1.00 to 0.91 uArms worst (ff_hot, full-scale code), 0.75 to 0.68 at tt, code 0 (sign-off noise, schematic)} 2180 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=MCf
+W=24
+L=16
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 430 2 0 {name=lf5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2180 400 0 0 {name=lf6 sig_type=std_logic lab=vbpf}
+C {devices/lab_pin.sym} 2220 370 2 0 {name=lf7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 400 2 0 {name=lf8 sig_type=std_logic lab=vdd}
+T {MCf 24/16 nf=6: MOS capacitor to vdd, gate on vbpf, about 3 pF; with the MP1, MP2 gates its kT/C noise at the feeds' gates is about 25 uV} 2180 450 0 0 0.15 0.15 {}
