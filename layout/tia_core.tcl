@@ -17,14 +17,14 @@
 # Mirror devices: total W, fingers, L. A mirror's two devices share the finger
 # width and L, and sit in one common-centroid array.
 set M1_W 95;  set M1_NF 19
-set M0_W 20;  set M0_NF 4;  set M10_L 0.25
+set M0_W 60;  set M0_NF 12;  set M10_L 0.25
 set M2_W 110; set M2_NF 22
-set M3_W 20;  set M3_NF 4;  set M23_L 0.17
+set M3_W 60;  set M3_NF 12;  set M23_L 0.17
 set MC2_W 60; set MC2_NF 12; set MC2_L 0.15
 set MRB_W 3;  set MRB_L 0.5          ;# MRB1, MRB1R (pfet) and MRB2, MRB2R (nfet)
-set RS_W 2;   set RS_L 16.1
-set RD_W 2;   set RD_L 31.5; set RD_SEG 2   ;# each RD as RD_SEG series bars
-set CC_W 31.5; set CC_L 31.5
+set RS_W 2;   set RS_L 11.5
+set RD_W 4;   set RD_L 63.9; set RD_SEG 2   ;# each RD as RD_SEG series bars
+set CC_W 35.2; set CC_L 35.2
 set NDUM 1                           ;# dummy finger pairs at each end of a mirror array
 
 # ---- output ----
@@ -281,7 +281,6 @@ set wfmax [tcl::mathfunc::max [expr {double($M1_W) / $M1_NF}] [expr {double($M2_
 set hrow [expr {$wfmax / 2.0 + 0.825 + 2 * 0.75 + 0.2}]
 set Y_TAP [expr {min(-7.0, -$hrow - 1.5)}]   ;# substrate tap strip under the row
 set Y_VSS [expr {$Y_TAP - 2.0}]             ;# vss rail (metal 2)
-set Y_VDD  -31.0   ;# vdd rail (metal 2)
 
 # MRB1 and its replica MRB1R: one two-finger pfet strip in its own n-well, whose
 # tap ring is on ib1 (columns g1 | ib1 | irb1; both gates irb1)
@@ -449,6 +448,7 @@ foreach u $order {
 }
 set y [expr {$y - $pitch}]
 rect poly [expr {$xrd - $hl}] [expr {$y - $RD_W / 2.0}] [expr {$xrd + $hl}] [expr {$y + $RD_W / 2.0}]
+set Y_VDD [expr {$y - $RD_W / 2.0 - 2.0}]   ;# vdd rail (metal 2), under the last dummy bar
 set XL [expr {$xrd - $xe}]
 set XR [expr {$xrd + $xe}]
 # a string of bars: the first bar's `first` end is the terminal, joins alternate
