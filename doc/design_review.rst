@@ -29,8 +29,11 @@ stands in ``signoff/pending``.
        plate on ``in``; RD about 800 ohm; lvt follower with gain >= 0.8
      - rows ``zt`` (every corner) and ``zt_mismatch`` (30 samples, ss_cold
        and ss_hot) on ``ac``; ``coupling`` on ``core_ac``;
-       ``follower_gain`` on ``buffer_ac``
-     - see the README's table
+       ``follower_gain`` on ``buffer_ac``; ``zt_core`` of the drawn core
+     - met: Zt 58.03 dBohm worst (ff_cold), 60.72 dBohm worst mismatch
+       sample (ss_cold, sample 10); coupling 0.918 (ff_cold); follower gain
+       0.862 (ss_hot)
+       (extracted input core, the other cells schematic; the runs ``signoff sim signoff/rx_frontend.toml BENCH --corner C``, one bench at one corner each, of 2026-12-22)
    * - R2
      - ss_cold and ss_hot mismatch samples in the dark: a one-sign
        systematic offset of +35 to +75 mV, random sigma about 21 mV with 1:10
@@ -40,8 +43,16 @@ stands in ``signoff/pending``.
        mirrors near 1:5; LSB 4.5 mV typical, range >= 140 mV each sign
      - ``dark`` prints the untrimmed offset at every corner; ``feed_match``
        on ``bias_op``; ``trim_lsb``, ``trim_range`` on ``dac_steps``;
-       ``trim.raw_mv`` over the samples comes with the trim procedure
-     - see the README's table
+       ``trim.raw_mv`` over the samples comes with the trim procedure; row
+       ``offset_sigma`` (``dark``, 30 samples, ss_cold and ss_hot, sigma at
+       most 20 mV)
+     - systematic: dark offset -12.3 to +12.6 mV over the corners; random:
+       sigma 15.7 mV (ss_cold, -25.5 to +34.6 mV) and 14.6 mV (ss_hot,
+       -11.8 to +42.7 mV) over 30 samples, met (it was 26.8 and 28.2 mV on
+       the first cut's schematic; three attempts in the design notes, item
+       20); LSB 4.82 to 5.56 mV; range 143.95 mV worst (ss_hot); feed match
+       -0.27 % worst; ``offset_trimmed`` planned
+       (extracted input core, the other cells schematic; the runs ``signoff sim signoff/rx_frontend.toml BENCH --corner C``, one bench at one corner each, of 2026-12-22)
    * - R3
      - ss_cold in the dark: an NMOS RB1 replica needs 1.84 V against 1.62 V
      - serious
@@ -49,7 +60,9 @@ stands in ``signoff/pending``.
        its diode node; RB1 and RB2 not interdigitated
      - rows ``headroom_irb1``, ``headroom_irb2`` on ``dark``; ``f_lo`` on
        ``ac``
-     - see the README's table
+     - met: 0.263 V (ff_cold) and 0.222 V (ss_cold) worst; f_lo 7.3 kHz
+       worst (ff_hot)
+       (extracted input core, the other cells schematic; the runs ``signoff sim signoff/rx_frontend.toml BENCH --corner C``, one bench at one corner each, of 2026-12-22)
    * - R4
      - the planted logic fault (a wrong reset constant) could not fail its
        row
@@ -71,7 +84,8 @@ stands in ``signoff/pending``.
      - I1 0.6 +- 0.05 mA; window 0.3 to 1.05 V; tail and la_input at both
        ends
      - rows ``out_common_mode`` on ``ac``, ``headroom_tail`` on ``dark``
-     - see the README's table
+     - met: 0.321 to 0.901 V; tail 0.242 V worst (ss_hot)
+       (extracted input core, the other cells schematic; the runs ``signoff sim signoff/rx_frontend.toml BENCH --corner C``, one bench at one corner each, of 2026-12-22)
    * - R7
      - the one-LSB comparison wrapped at full scale (code 32)
      - serious
@@ -84,7 +98,8 @@ stands in ``signoff/pending``.
      - noise terms from ``.noise``
      - row ``noise`` on ``noise`` (30 and 300 uA, code 0 and both
        full-scale codes)
-     - see the README's table
+     - met: 0.81 uArms worst (ff_hot, full-scale code)
+       (extracted input core, the other cells schematic; the runs ``signoff sim signoff/rx_frontend.toml BENCH --corner C``, one bench at one corner each, of 2026-12-22)
    * - lesser 2
      - the offset moves with light (V(in) rises about 0.12 V at 300 uA)
      - lesser
@@ -104,4 +119,58 @@ stands in ``signoff/pending``.
        headroom at 300 uA, with ib1's source
      - rows ``zt``, ``zt_mismatch``, ``bw_hi``, ``f_lo``, ``noise``,
        ``headroom_*``
-     - see the README's table
+     - met at both photocurrents: f_hi 911 MHz worst (ss_hot, 300 uA,
+       full-scale code); the ib1 source keeps 0.370 V (ss_hot, 300 uA)
+       (extracted input core, the other cells schematic; the runs ``signoff sim signoff/rx_frontend.toml BENCH --corner C``, one bench at one corner each, of 2026-12-22)
+   * - first landing 1
+     - random dark offset sigma 26.8 to 28.2 mV against the 20 mV budget
+     - serious
+     - the largest shares (M3, M0, M2, RD, M1) found by weight times draw;
+       mirror diodes and feeds tripled, RD four times the area, Rs 285 ohm;
+       common-centroid mirrors in the drawn core
+     - row ``offset_sigma`` on ``dark`` (30 samples, ss_cold and ss_hot)
+     - met: 15.7 and 14.6 mV
+       (extracted input core, the other cells schematic; the runs ``signoff sim signoff/rx_frontend.toml BENCH --corner C``, one bench at one corner each, of 2026-12-22)
+   * - first landing 2
+     - thin margins: common mode 5 mV inside its window (ss_hot, full-scale
+       code), coupling 0.903 against 0.9 (ff_cold); extraction adds
+       capacitance at ``in``, g2, x, dp and dn
+     - serious
+     - Cc1 2.5 pF; the core drawn with g2 short and innermost; where the
+       added capacitance went is in the design notes, item 41
+     - rows ``coupling``, ``out_common_mode``, ``bw_hi`` on the extracted
+       core; ``zt_core`` in the core's own configuration
+     - met: coupling 0.918 (ff_cold); common mode 0.321 V low (ss_hot); f_hi
+       911 MHz at ss_hot with a full-scale code (1007 MHz on the schematic
+       without wire estimates)
+       (extracted input core, the other cells schematic; the runs ``signoff sim signoff/rx_frontend.toml BENCH --corner C``, one bench at one corner each, of 2026-12-22)
+   * - first landing 3
+     - noise with a full-scale trim code 0.81 uArms against 0.53 to 0.66 at
+       code 0
+     - lesser
+     - ``.noise`` contributors: the DAC's gate line (the vbn_dac diode and
+       its feed, 70 % of the added power); a 2 pF MOS capacitor on that line
+       (design notes, item 19)
+     - row ``noise``, both full-scale codes
+     - met: 0.81 uArms worst at a full-scale code, 0.75 at code 0 (ff_hot),
+       after the larger feeds of the offset fix
+       (extracted input core, the other cells schematic; the runs ``signoff sim signoff/rx_frontend.toml BENCH --corner C``, one bench at one corner each, of 2026-12-22)
+   * - first landing 4
+     - power was judged in the dark at code 0 only
+     - lesser
+     - ``dark`` prints power at both full-scale codes too
+     - row ``power`` (tt)
+     - met: 5.47 to 5.54 mW at tt
+       (extracted input core, the other cells schematic; the runs ``signoff sim signoff/rx_frontend.toml BENCH --corner C``, one bench at one corner each, of 2026-12-22)
+   * - crossings
+     - the trim DAC at the crossings: range 124.2 mV (ss 1.62 V 0 C, res and
+       cap low) and 139.6 mV (ff 1.62 V 100 C), LSB 6.24 mV (ff 1.98 V 0 C,
+       res and cap high)
+     - serious
+     - the unit current follows 1/R of the load poly (a reference loop in
+       bias_tree, design notes item 27)
+     - ``make crossings`` (outside CI); rows ``trim_range_ff_low_supply``
+       (ff_hot at 1.62 V) and ``ref_loop_settles`` (the new loop's step)
+     - met at the three crossings (``make crossings`` of 2026-12-22, the
+       extracted core: range 145.65 mV worst, LSB 4.83 to 5.67 mV, coupling
+       0.917, every headroom and feed row met) and at the five corners

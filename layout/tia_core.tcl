@@ -387,7 +387,7 @@ if {$X_G1 < $xcc2 - $CC_W / 2.0 + 2.0} { error "the g1 riser misses Cc2's top pl
 # ---- the nets between blocks ----
 set yb10 [dict get [lindex $row10 0] in]
 # in: the M1/M0 sources and dummy gates, Rs' top end, Cc1's bottom plate
-set ys {}; foreach b [dict get [lindex $row10 0] in] { lappend ys [lindex $b 0] }
+set ys [bary $row10 in]
 set ylo [lmin $ys]
 riser $X_IN [expr {$ylo - 0.3}] $Y_CAP {*}$ys $yrs
 via v3 $X_IN [expr {$Y_CAP - 0.2}]
@@ -395,24 +395,25 @@ rect m4 [expr {$X_IN - 0.3}] [expr {$Y_CAP - 0.4}] [expr {$xs1 + 0.24}] [expr {$
 rect m4 [expr {$xs1 - 0.24}] [expr {$Y_CAP - 0.4}] [expr {$xs1 + 0.24}] [expr {$ycb + 1.0}]
 rect m2 $xr [expr {$yrs - 0.25}] $X_IN [expr {$yrs + 0.25}]
 via v1 $xr $yrs
+# a gate net's riser from its bars up to the MIMs, and onto a top plate by metal 4
+proc cap_feed {x ys} {
+    global Y_CAP ycap
+    riser $x [expr {[lmin $ys] - 0.3}] $Y_CAP {*}$ys -0.8
+    via v3 $x [expr {$Y_CAP - 0.2}]
+    rect m4 [expr {$x - 0.3}] [expr {$Y_CAP - 0.4}] [expr {$x + 0.3}] [expr {$ycap - 12.0}]
+}
 # g1: the M1 gates, MRB1's drain, Cc2's top plate
-set ys {}; foreach b [dict get [lindex $row10 0] g1] { lappend ys [lindex $b 0] }
-riser $X_G1 [expr {[lmin $ys] - 0.3}] $Y_CAP {*}$ys -0.8
-via v3 $X_G1 [expr {$Y_CAP - 0.2}]
-rect m4 [expr {$X_G1 - 0.3}] [expr {$Y_CAP - 0.4}] [expr {$X_G1 + 0.3}] [expr {$ycap - 12.0}]
+cap_feed $X_G1 [bary $row10 g1]
 # ib1: the M0 drains and gates, MRB1's source and n-well
-set ys {}; foreach b [dict get [lindex $row10 0] ib1] { lappend ys [lindex $b 0] }
+set ys [bary $row10 ib1]
 riser $X_IB1 [expr {[lmin $ys] - 0.3}] [expr {[lmax $ys] + 0.3}] {*}$ys 0
 # g2: Cc1's top plate straight down to the M2 gates, and MRB2's drain
-set ys {}; foreach b [dict get [lindex $row23 0] g2] { lappend ys [lindex $b 0] }
-riser $X_G2 [expr {[lmin $ys] - 0.3}] $Y_CAP {*}$ys -0.8
-via v3 $X_G2 [expr {$Y_CAP - 0.2}]
-rect m4 [expr {$X_G2 - 0.3}] [expr {$Y_CAP - 0.4}] [expr {$X_G2 + 0.3}] [expr {$ycap - 12.0}]
+cap_feed $X_G2 [bary $row23 g2]
 # ib2: the M3 drains and gates, MRB2's source
-set ys {}; foreach b [dict get [lindex $row23 0] ib2] { lappend ys [lindex $b 0] }
+set ys [bary $row23 ib2]
 riser $X_IB2 [expr {[lmin $ys] - 0.3}] [expr {[lmax $ys] + 0.3}] {*}$ys 0
 # vss: the M2/M3 sources and dummies down to the rail; Rs' bottom end; Cc2's bottom plate
-set ys {}; foreach b [dict get [lindex $row23 0] vss] { lappend ys [lindex $b 0] }
+set ys [bary $row23 vss]
 riser $X_VSS2 [expr {$Y_VSS - 0.3}] [expr {[lmax $ys] + 0.3}] {*}$ys $Y_VSS
 foreach y $ys { rect m2 [expr {$x23_end - 0.3}] [expr {$y - 0.2}] $X_VSS2 [expr {$y + 0.2}] }
 via v1 $xr [expr {-$yrs}]

@@ -6,7 +6,6 @@ with ideal elements; the bench's control section runs unchanged.
 """
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -14,7 +13,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")
 
 # 1 kohm, a high-pass at 10 kHz and a low-pass at 1 GHz, outputs around 0.6 V
 BANDPASS = """R1 pd 0 1k noisy=0

@@ -2,7 +2,6 @@
 (layout/cc_pattern.tcl): counts, mirror symmetry, centroids, dummies, and
 refusal of a garbled count. Runs the Tcl procedure under tclsh."""
 import pathlib
-import shutil
 import subprocess
 
 import pytest
@@ -10,7 +9,6 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TCL = ROOT / "layout" / "cc_pattern.tcl"
 
-pytestmark = pytest.mark.skipif(shutil.which("tclsh") is None, reason="no tclsh")
 
 
 def pattern(na, nb, ndum=1):

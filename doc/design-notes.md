@@ -95,6 +95,7 @@ yet), from the block's own working bench unless a sign-off bench is named.
     range, so the trim covers them; the budget miss stays in
     `signoff/pending` (offset_sigma) until the layout's common-centroid
     mirrors and longer mirror devices are weighed against Cp and bandwidth.
+    Mended in the second milestone: item 20.
 
 ## Second milestone (corners, mismatch, the drawn core)
 
@@ -111,4 +112,134 @@ yet), from the block's own working bench unless a sign-off bench is named.
     0.01 uArms more. Worst noise 0.76 uArms (`signoff sim ... noise --corner
     ff_hot`, schematic); trim LSB and range unchanged (`dac_steps` at ss_hot
     and ff_cold). The units' own noise would need longer, wider units: not
-    cheap, left.
+    cheap, left. After the resizing of item 20 (larger ib1, ib2 feeds) and
+    with the drawn core, the worst is 0.81 uArms (ff_hot, full-scale code;
+    0.75 at code 0): see item 23.
+
+### Random offset (design review R2)
+
+20. **Random dark offset sigma 26.8 mV (ss_hot) and 28.2 mV (ss_cold) against
+    the 20 mV budget.** Analysis: each device's DC weight on v(outp,outn) (a
+    1 mV step on its gate, or 1 ohm in series with a resistor, in scratch
+    copies of the `dark` deck) times its own Vt or R draw in each of the 30
+    fixed-seed samples (read from signoff's sample decks) gives back the
+    simulated sigma (26.76 against 26.79 mV at ss_hot, 28.82 against 28.24 at
+    ss_cold). Shares at ss_cold, mV: M3 13.8, M0 12.5, M2 7.4, RD1 6.6, RD2
+    6.2, M1 5.6, MP1 3.0, MP2 2.5, the followers 1.9 each, MPr 1.9, MN0 and
+    MNp 1.0 each, Rs 0.75; the RB devices and replicas 0.01 or less. The kit's
+    mismatch: nfet Avt 3.356 mV um (times its L and W factors), pfet 5.856,
+    lvt 5.456; res_generic_po 12 %/sqrt(WL). Three recorded attempts
+    (schematic, `signoff sim ... dark --corner C --samples 30`):
+    - attempt 1: M0 and M3 60 um (12 fingers of 5 um; mirrors 19:12 and
+      22:12), feeds ib1 = ib2 = 0.36 mA (MP1, MPc1, MP2, MPc2 at 576/0.5),
+      Rs 2/12.7, RD 4/63: sigma 18.5 / 17.3 mV (ss_cold / ss_hot), but f_hi
+      742 MHz at ss_hot (item 21) and Zt 0.8 dB lower;
+    - attempt 2: as 1 with cascodes MPc1, MPc2 192/0.25, Rs 2/11.5, RD 4/63.9
+      (the old value): 18.8 / 17.6 mV, extremes -50.2 to +41.0 and -36.7 to
+      +49.5 mV; f_hi 926 MHz; noise 1.01 uArms (item 23); power +0.9 mW;
+      (2b, PMOS mirrors at L 1 and twice the width: noise 0.93 but f_hi 845
+      MHz, rejected);
+    - final: 2 with Cc1 35.2 um square (item 26) and a low-pass on the feeds'
+      gate line (item 23): 18.7 / 17.5 mV on the schematic.
+    On the extracted core (item 27) sigma is 15.7 mV (ss_cold, -25.5 to +34.6
+    mV) and 14.6 mV (ss_hot, -11.8 to +42.7 mV); the extracted netlist holds
+    each 5 um finger as a device with a draw of its own, and the difference
+    from the schematic was not analysed further. The row `offset_sigma` now
+    holds it at 20 mV in every sign-off run.
+21. **f_hi fell to 742 MHz with 576/0.5 feed cascodes.** ib1 follows `in`
+    through the M0 diode, so the cascode's drain capacitance loads the input.
+    Fix: cascodes 192/0.25 (a third of the width at half the L) and Rs 285
+    ohm: 918 to 926 MHz (schematic).
+22. **Narrow feed cascodes broke feed_match:** -1.02 % at 192/0.5, -0.62 % at
+    288/0.5, -0.84 % at 192/0.15. Fix: L 0.25: -0.27 %.
+23. **Noise rose from 0.81 to 1.00 uArms with the larger feeds.** ib1's noise
+    enters the input directly through M0, and the reference chain (MN0, MNp,
+    MPr) is mirrored 18 times into it. Fix: a low-pass on the MP1, MP2 gate
+    line (Rf, 110 kohm of poly, and MCf, a 3 pF MOS capacitor): 0.91 uArms
+    worst on the schematic before the DAC line capacitor of item 19; 0.81
+    with it, on the extracted core.
+24. **A MOS resistor for that filter (nfet 0.42/20, gate at vdd) broke the
+    operating point at the ss corners.** Fix: the poly resistor Rf.
+25. **A sign-off deck run in plain ngspice gave another operating point**
+    (19.7 against 15.2 mV dark offset at ss_hot): signoff's runs read its
+    start-up settings (ngbehavior and others), a bare `ngspice -b` does not.
+    Scratch analyses are only compared with runs made the same way.
+26. **Coupling margin for extraction.** Cc1 35.2 um square (2.5 pF): the
+    coupling is 0.920 at ff_cold on the schematic (0.902 at 31.5 um), room
+    for the Cp that extraction adds at g2. Cc2 is made the same size, so the
+    layout draws one MIM cell twice; more Cc2 only lowers f_lo.
+
+### Crossings (`make crossings`)
+
+27. **The trim DAC missed both of its rows at the crossings** (`make
+    crossings`, schematic): range 124.2 mV at ss 1.62 V 0 C with res and cap
+    low, 139.6 mV at ff 1.62 V 100 C, LSB 6.24 mV at ff 1.98 V 0 C with res
+    and cap high. The step at the outputs is the unit current x RD x the
+    follower's gain, and the unit current was fixed: RD alone spans 1.29:1
+    between the two crossings of passives against transistors and 1.35:1
+    between ff 1.62 V 100 C and ss_hot, while the LSB window (4.52 mV for 140
+    mV over 31 steps, up to 6 mV) allows 1.33:1 less the 3 to 6 % between the
+    signs; the unit current also rose with supply (6.9 to 8.0 uA). Fix: the
+    vbn_dac diode is fed I_R = Vgs(MNa)/Rdac, Rdac of the same poly as RD
+    (1/1400, about 71 kohm), through a follower loop (MNa 4/1 on the tree's
+    10 uA, MNf lvt 8/0.5, Cga 8x8 MIM) and an lvt PMOS mirror 32/4. The loop
+    is a new feedback amplifier: the bench `ref_step` and the row
+    `ref_loop_settles` show its step response (peak 1.000 of the settled
+    change at the five corners and the crossings). The crossing ff 1.62 V
+    100 C is kept as the row `trim_range_ff_low_supply`.
+28. **The first cut of that fix was not good enough** (scratch benches): the
+    PMOS mirror at L 1 had a gain of 1.02 to 1.14 with its sides' Vsd
+    difference (fix: L 4); Rdac 0.5 um wide tracked RD (2 um) only within
+    about 4 % over the res corners (fix: 1 um).
+
+### The drawn core (layout/tia_core.tcl)
+
+29. **LVS: MRB1's drain open, then M2/M3's sources floating.** The g1 bar
+    began at the cell's centre and missed the drain column; the source and
+    dummy-gate bars stopped 0.5 um short of the vss riser. Fix: the bar starts
+    at column 0; the bars reach the riser.
+30. **Fingers misplaced.** The generator stretches short gates to a 0.48 um
+    pitch, and some of its cells are written in whole lambda. Fix: positions
+    and scale are read from the drawn cells.
+31. **Devices drawn twice on a rerun** (old .mag cells reloaded). Fix: the
+    script starts from an empty build/layout.
+32. **DRC capm.2b and capm.11:** metal 3 within 1.2 and 1.34 um of a MIM.
+    Fix: the MIMs turned 180 degrees with their plates joined on metal 4, the
+    risers stopped 1.6 um below the plates, the MIMs 3.5 um apart.
+33. **DRC m1.2:** the kit's via1 grows metal 1 sideways, leaving 0.12 um
+    between columns at a 0.48 um pitch. Fix: a via1 whose metal 1 runs along
+    the column.
+34. **DRC LU.2:** transistors more than 15 um from a substrate tap with the
+    guard ring alone. Fix: a tap strip under the device row.
+35. **LVS: Rs cut in two by that strip.** Fix: the strip stops short of Rs.
+36. **DRC m1.6 on gates of 0.26 um or longer,** whose generator puts
+    contacts at both ends: the unused one was a metal-1 island. Fix: a stub
+    on every contact.
+37. **Coupling 0.9002 at ff_cold on the first extraction** with g2's bars in
+    the middle of the M2 row's gate bars. Fix: g2's bars innermost: 0.9015
+    (then 0.918 with Cc1 at 2.5 pF, item 26).
+38. **The core's row was judged on the schematic** when bias_tree and
+    out_buffer were listed as cells with no layout: signoff then simulated
+    every cell from its schematic. Fix: in the core's configuration they are
+    the bench's fixture, included as netlists (signoff notes the decks' kit
+    devices that are in no layout).
+39. **Fault A was no longer caught** once every bench simulated the drawn
+    core: a fault in the schematic alone changes nothing that is simulated.
+    Fix: the patch plants it in both views (the schematic's Cc1 pin and the
+    layout script's feed of Cc1's top plate); its build is `make netlists
+    layout`.
+40. **The resized core overlapped the guard ring** (DRC poly.9, licon.1 and
+    others at the bottom edge): the vdd rail sat at a fixed y under RD, and RD
+    4/63.9 is taller. Fix: the rail is placed under the resistor stack's last
+    dummy bar.
+41. **Where extraction put its capacitance** (`signoff extract
+    signoff/tia_core.toml tia_core`, C only, 472 fF in all): `in` 178 fF (108
+    to g2, in parallel with Cc1's 2.5 pF and harmless; 29 to vss; 17 to dp;
+    14 to ib1); g2 131 fF (108 to in; 22 beyond it, mostly to vss and ib2,
+    against the 10 fF estimate: the coupling is 0.918 at ff_cold); x 37 fF
+    (21 to vss, 10 to dn across Mc2; the estimate was 10 fF); dp 25 fF and dn
+    18 fF; g1 136 fF (116 to vss, in parallel with Cc2). The bandwidth at
+    ss_hot (300 uA, full-scale code) is 911 MHz extracted against 1007 MHz on
+    the schematic without wire estimates (`signoff sim ... ac --corner ss_hot`
+    with and without `--schematic`): mostly x and `in`. Zt moves by 0.01 dB
+    and noise by under 1 %.
