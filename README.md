@@ -158,7 +158,9 @@ datasheet curves), `make crossings` (the block benches at the crossings, once,
 outside CI).
 
 `.ci/run` installs what is missing and runs `make test`; its last line is
-its wall time. CI_TIME_LINE
+its wall time: 158 s on a clean clone with an empty HOME on this 8-core
+machine (2026-12-22, commit a6c170a; the sign-off's spec check took 117 s of
+it, `tia_core`'s sign-off about 15 s).
 
 The project needs `signoff`, the sign-off tool of this workplace (with
 ngspice, xschem, Magic, netgen, KLayout and the SKY130 kit under
