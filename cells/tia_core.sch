@@ -15,7 +15,7 @@ C {devices/iopin.sym} 40 -520 0 0 {name=p8 lab=vcas}
 C {devices/iopin.sym} 40 -480 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 40 -440 0 0 {name=p10 lab=vss}
 T {tia_core: gm-boosted common-gate (M1) / cascoded common-source (M2) input core; floating-mirror bias through subthreshold MOS resistors RB1, RB2} 40 -880 0 0 0.15 0.15 {}
-T {Random dark offset shares below: each device's DC weight on v(outp,outn) (a 1 mV gate step) times its own Vt or R draw in the 30 fixed-seed samples of sign-off dark at ss_cold (schematic); sigma 18.7 mV at ss_cold, 17.5 mV at ss_hot (budget 20; row offset_sigma)} 40 -860 0 0 0.15 0.15 {}
+T {Random dark offset shares below: each device's DC weight on v(outp,outn) (a 1 mV gate step) times its own Vt or R draw in the 30 fixed-seed samples of sign-off dark at ss_cold (schematic); sigma 18.7 mV at ss_cold, 17.5 mV at ss_hot (budget 20; row offset_sigma); on the extracted core 15.7 and 14.6 mV (signoff sim dark --samples 30). The core carries no estimated wire loads: it is drawn (layout/tia_core.tcl) and every bench simulates its extraction} 40 -860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -760 0 0 {name=M1
 L=0.25
 W=95
