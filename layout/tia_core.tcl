@@ -439,8 +439,19 @@ set order {}
 for {set i 0} {$i < $RD_SEG} {incr i} {
     if {$i % 2 == 0} { lappend order A B } else { lappend order B A }
 }
+# a dummy bar is plain poly tied to its nearest rail at its middle (a poly
+# contact, metal 1 to the rail's via): a floating dummy would be a net of its
+# own, coupled to the dp and dn bars beside it
+proc polytie {x y yrail} {
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    via mcon $x $y
+    rect m1 [expr {$x - 0.15}] [expr {min($y, $yrail)}] [expr {$x + 0.15}] [expr {max($y, $yrail)}]
+    via v1 $x $yrail
+}
 set y [expr {$Y_VSS - 4.0}]
 rect poly [expr {$xrd - $hl}] [expr {$y - $RD_W / 2.0}] [expr {$xrd + $hl}] [expr {$y + $RD_W / 2.0}]
+polytie $xrd [expr {$y + $RD_W / 2.0 - 0.4}] $Y_VSS   ;# the top dummy to vss
 set ya {}; set yb {}
 foreach u $order {
     set y [expr {$y - $pitch}]
@@ -450,6 +461,7 @@ foreach u $order {
 set y [expr {$y - $pitch}]
 rect poly [expr {$xrd - $hl}] [expr {$y - $RD_W / 2.0}] [expr {$xrd + $hl}] [expr {$y + $RD_W / 2.0}]
 set Y_VDD [expr {$y - $RD_W / 2.0 - 2.0}]   ;# vdd rail (metal 2), under the last dummy bar
+polytie $xrd [expr {$y - $RD_W / 2.0 + 0.4}] $Y_VDD   ;# the bottom dummy to vdd
 set XL [expr {$xrd - $xe}]
 set XR [expr {$xrd + $xe}]
 # a string of bars: the first bar's `first` end is the terminal, joins alternate
