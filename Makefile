@@ -5,6 +5,8 @@
 #   make layout-plot  its picture, doc/tia_core_layout.png
 #   make test       what CI runs: unit tests, then signoff on each configuration
 #   make crossings  the block benches once at the crossings, outside CI and make test
+#   make trim-plots the trim over 30 mismatch samples at ss_cold and ss_hot, and its
+#                   datasheet plot doc/offset_trim.png, outside CI and make test
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -106,3 +108,17 @@ crossings: setup netlists
 	echo "---- build/crossings/values.csv"; cat build/crossings/values.csv; \
 	echo "crossings: $$(( $$(date +%s) - start )) s, signoff sim exit status $$rc"; \
 	exit $$rc
+
+# ---- the trim's datasheet plot: once, outside CI and make test ----
+# The command bench `trim` at both slow corners, 30 samples each, in one run;
+# each run's trim.csv feeds tools/plot_trim.py. The exit status is signoff's.
+TRIM_RUN := build/trim_plots/run
+.PHONY: trim-plots
+trim-plots: setup netlists layout
+	@mkdir -p build/trim_plots; start=$$(date +%s); \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/rx_frontend.toml trim \
+	  --corner ss_cold,ss_hot --samples 30 -j 2 --out $(TRIM_RUN) \
+	  2>&1 | tee build/trim_plots/sim.log; rc=$${PIPESTATUS[0]}; \
+	echo "trim-plots: $$(( $$(date +%s) - start )) s, signoff sim exit status $$rc"; \
+	test $$rc -eq 0 || exit $$rc; \
+	$(PY) tools/plot_trim.py --out doc/offset_trim.png $(TRIM_RUN)/spec/trim/ss_*_sample_*/trim.csv

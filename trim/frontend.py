@@ -1,0 +1,81 @@
+"""The trim procedure on rx_frontend: one ngspice session for one corner and
+mismatch sample.
+
+The deck is the sign-off fixture of the whole-circuit benches
+(benchlib/frontend.spice: rx_frontend behind the photodiode, loaded by the
+LA's input, the 20 uA reference, the six trim pins as static levels through
+1 kohm) on the corner's models ($SIGNOFF_HEADER) and the leaf cells that the
+run simulates ($SIGNOFF_NETLIST). The trim pins tm0..tm4, ts and the average
+photocurrent iavg are deck parameters; a reading is alterparam, reset and an
+operating point, read as v(outp) - v(outn) in mV.
+"""
+from pathlib import Path
+
+from . import search as trim_search
+from .session import Session
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benchlib" / "frontend.spice"
+OFFSET_MV = "(v(outp) - v(outn)) * 1000"
+# average photocurrents at which the trimmed offset is read for the
+# datasheet (Design review of the rx_frontend plan, lesser finding 2)
+IAVG_UA = (30, 100, 300)
+
+
+def deck_text(header, netlist, root=ROOT):
+    """The session's deck: models, cells, the fixture with $ROOT resolved,
+    the photocurrent, every trim pin and iavg at 0."""
+    fixture = FIXTURE.read_text().replace("$ROOT", str(root))
+    return "\n".join([
+        "* trim session: rx_frontend in the dark, trim pins and photocurrent as parameters",
+        f".include {header}",
+        f".include {netlist}",
+        ".param iavg=0",
+        ".param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0",
+        fixture,
+        "Ipd 0 pd dc {iavg}",
+        ".end",
+        "",
+    ])
+
+
+def pins(sign, magnitude):
+    """alterparam values of the six trim pins for a setting."""
+    p = {f"tm{b}": (magnitude >> b) & 1 for b in range(trim_search.BITS)}
+    p["ts"] = sign
+    return p
+
+
+class Frontend:
+    """The circuit as the tester sees it: set a code, read the outputs."""
+
+    def __init__(self, session):
+        self.s = session
+        self.iavg = 0.0
+
+    def read(self, sign, magnitude):
+        self.s.alter(**pins(sign, magnitude), iavg=f"{self.iavg:g}")
+        return self.s.op_value(OFFSET_MV)
+
+    def read_light(self, sign, magnitude, iavg_ua):
+        self.iavg = iavg_ua * 1e-6
+        try:
+            return self.read(sign, magnitude)
+        finally:
+            self.iavg = 0.0
+
+
+def run(deck, command=("ngspice",), cwd=None, log=None):
+    """Trim one sample; return (Result, {iavg_ua: trimmed offset mV},
+    operating points read). With `log`, every command and ngspice's answer
+    is written there, whether or not the session succeeds."""
+    s = Session(deck, command=command, cwd=cwd)
+    try:
+        with s:
+            fe = Frontend(s)
+            result = trim_search.search(fe.read)
+            lit = {i: fe.read_light(result.sign, result.magnitude, i) for i in IAVG_UA}
+    finally:
+        if log is not None:
+            Path(log).write_text("".join(f">>> {c}\n{a}" for c, a in s.log))
+    return result, lit, s.count

@@ -243,3 +243,53 @@ yet), from the block's own working bench unless a sign-off bench is named.
     the schematic without wire estimates (`signoff sim ... ac --corner ss_hot`
     with and without `--schematic`): mostly x and `in`. Zt moves by 0.01 dB
     and noise by under 1 %.
+
+### The trim procedure (trim/, the command bench `trim`)
+
+The search (trim/search.py) is pure Python behind a `read(sign, magnitude)`
+callable; trim/session.py drives one `ngspice -p` session per corner and
+sample (alterparam, reset, a fresh operating point for each reading); the
+bench prints raw_mv, code, residual_mv and the trimmed offset at 30, 100 and
+300 uA average photocurrent.
+
+Checks made once on the circuit (not failures):
+- The DAC's sign, read on ss_cold sample 1 in one session before the search
+  relied on it: from -20.04 mV at code 0, s = 1 with magnitude 31 gave
+  -159.16 mV and s = 0 with 31 gave +134.45 mV: s = 1 moves outp down
+  against outn, as the trim_dac's port table says.
+- The operating point at code 0 against `dark`'s 2 us transient average
+  (`signoff sim ... dark --corner ss_cold --samples 2` and `--corner tt`
+  against the trim bench's raw_mv for the same corner and seed): ss_cold
+  sample 1 -20.0434 and -20.0434 mV, sample 2 -15.4015 and -15.4015 mV, tt
+  -6.5948 and -6.5948 mV: equal to the printed 0.1 uV.
+- The sample keeps its mismatch across alterparam and reset: in one session
+  on ss_cold sample 1, code 0 read -20.04341679 mV before and after four
+  parameter changes and resets.
+- Every operating point of the circuit starts dynamic gmin stepping, which
+  completes; the session accepts a stepping that completes and rejects one
+  that fails with nothing completing, any error and any transient operating
+  point.
+
+42. **The first session's offsets disagreed with `dark`** (ss_cold sample 1:
+    -3.27 mV at code 0 against dark's -20.04 mV). Cause: the session was run
+    by hand, where ngspice reads no init file; signoff's runs read its
+    `.spiceinit` (SPICE_USERINIT_DIR), which selects the HSPICE compatibility
+    mode (`ngbehavior=hsa`), and the kit's models and mismatch come out
+    differently without it. (In the same plain run, `benches/dark.sp`'s own
+    `.param vdd=1.8`, which follows the header's 1.62 V, took over; under
+    signoff the header's value holds, and dark reads vsup = 1.62 V.) Fix: the
+    bench runs only as a sign-off command bench, whose environment carries
+    that init; a hand run sets SPICE_USERINIT_DIR to a sign-off run's
+    `spice/` folder. With it the figures agree (above).
+
+Figures of `make trim-plots` (one `signoff sim ... trim --corner
+ss_cold,ss_hot --samples 30 -j 2`, 82 s; extracted input core, other cells
+schematic; operating points): untrimmed raw_mv -25.51 to +34.62 mV (sigma
+15.7, 30 samples) at ss_cold and -11.83 to +42.74 mV (sigma 14.6) at ss_hot;
+codes 0 to 5 and 32 to 42; residual at most 2.69 mV (ss_cold) and 2.32 mV
+(ss_hot) against the 5 mV row; 6 or 7 readings for the search and 3 lit
+ones, 9 or 10 operating points per sample. Trimmed in the dark and then lit,
+the offset is -1.63 to +3.52 mV at 30 uA, +0.85 to +6.15 mV at 100 uA and
++7.96 to +15.72 mV at 300 uA (both corners): the light moves it (Design
+review of the rx_frontend plan, lesser finding 2); the row holds it in the
+dark only. Plot: doc/offset_trim.png.
