@@ -7,6 +7,7 @@
 #   make crossings  the block benches once at the crossings, outside CI and make test
 #   make trim-plots the trim over 30 mismatch samples at ss_cold and ss_hot, and its
 #                   datasheet plot doc/offset_trim.png, outside CI and make test
+#   make nf-mismatch  how the kit's mismatch scales with fingers (outside CI)
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -122,3 +123,10 @@ trim-plots: setup netlists layout
 	echo "trim-plots: $$(( $$(date +%s) - start )) s, signoff sim exit status $$rc"; \
 	test $$rc -eq 0 || exit $$rc; \
 	$(PY) tools/plot_trim.py --out doc/offset_trim.png $(TRIM_RUN)/spec/trim/ss_*_sample_*/trim.csv
+
+# ---- how the kit's mismatch scales with fingers: one nf-finger device against
+# nf one-finger devices (the schematic's form against the extracted core's);
+# once, outside CI; the figures are in the design notes ----
+.PHONY: nf-mismatch
+nf-mismatch: setup
+	$(PY) tools/nf_mismatch.py --copies 500 --seed 1 --work build/nf_mismatch

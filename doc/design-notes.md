@@ -293,3 +293,37 @@ the offset is -1.63 to +3.52 mV at 30 uA, +0.85 to +6.15 mV at 100 uA and
 +7.96 to +15.72 mV at 300 uA (both corners): the light moves it (Design
 review of the rx_frontend plan, lesser finding 2); the row holds it in the
 dark only. Plot: doc/offset_trim.png.
+
+### Review of the drawn core
+
+43. **The RD dummy bars floated.** The two plain poly bars at the ends of the
+    RD1/RD2 array were nets of their own in the extraction (about 20 fF each,
+    coupled to the dp and dn bars), held by nothing. Fix: layout/tia_core.tcl
+    ties each at its middle by a poly contact and metal 1 to its nearest rail
+    (the top bar to vss, the bottom bar to vdd). `signoff run
+    signoff/tia_core.toml --only drc,lvs` passes; the extraction now holds no
+    net but the ports, the inner nets and the two RD mid-points.
+44. **Two offset sigmas: which to trust.** The extracted core gave 15.7 and
+    14.6 mV (ss_cold, ss_hot, 30 samples) and the schematic 18.7 and 17.5 mV.
+    The extracted netlist holds each multi-finger device as one device per
+    finger, each with its own mismatch draw. The kit's threshold mismatch
+    (libs.tech/combined/continuous/models_fet.spice, sky130_fd_pr__nfet_01v8)
+    is AGAUSS/sqrt(l w mult), with w the device's whole width, times width-
+    and area-dependent factors near 1, so one draw over 95 um and the mean of
+    19 draws over 5 um have the same sigma to first order, and those factors
+    give the narrow fingers slightly more. `make nf-mismatch`
+    (tools/nf_mismatch.py: 500 copies of each form side by side, tt, seed 1,
+    sign-off's HSPICE-compatibility init; 14 min 46 s) gave: M1 (95/0.25)
+    drain current sigma 1.245 % as one device of 19 fingers and 1.300 % as
+    19 devices of 5 um (ratio 1.045); M2 (110/0.17) 1.528 % and 1.734 %
+    (ratio 1.135); means within 0.3 %. So the split form does not lower the
+    mismatch; it raises it by 5 to 13 %. The lower extracted sigma is a
+    different draw of 30 samples (the extracted netlist has more devices, so
+    each device takes other numbers of the seeded sequence), and a sigma
+    taken from 30 samples is itself uncertain by about +-20 % (90 %
+    interval). A user should plan with the larger figure, 18.7 mV
+    (schematic, ss_cold), as the random dark offset sigma; the trim range
+    (at least 140 mV each sign) covers the systematic offset plus four times
+    that. The first try of the check, run without sign-off's init file, gave
+    means 7 to 16 % apart between the forms and is void (item 42 names the
+    cause).
