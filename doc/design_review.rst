@@ -3,7 +3,8 @@ Review table
 
 Each finding of the design review of the plan ("Design review of the
 rx_frontend plan", sections Serious findings and Lesser findings), of the
-second review of the plan, and of the review of the first landing, with the
+second review of the plan, and of the reviews of the first landing and of
+the drawn core (second landing), with the
 failing case, its severity, the fix (or the reason for none), the test or run
 that covers it, and its state. A state names the run that gave it and says
 whether its figures come from the schematic or the extracted layout;
@@ -75,8 +76,12 @@ stands in ``signoff/pending``.
        of CI
      - serious
      - one ngspice session per sample
-     - CI's wall time in the README
-     - planned: comes with the trim procedure
+     - CI's wall time in the README; the ``trim`` bench (trim/session.py:
+       one ``ngspice -p`` session for each corner and sample, each reading
+       an ``alterparam``, ``reset`` and operating point)
+     - met: 9 or 10 operating points a sample in one session; 44 s
+       (ss_cold) and 38 s (ss_hot) for 30 samples at two workers
+       (extracted input core, the other cells schematic; ``signoff sim signoff/rx_frontend.toml trim --corner ss_cold,ss_hot --samples 30 -j 2`` of 2026-12-22, operating points)
    * - R6
      - the output common-mode window (0.35 to 0.7 V) disagreed with the
        stack (0.3 to 1.05 V)
@@ -90,8 +95,12 @@ stands in ``signoff/pending``.
      - the one-LSB comparison wrapped at full scale (code 32)
      - serious
      - the comparison is clamped at full scale and never crosses the sign
-     - a trim test with known offsets beyond full scale, both signs
-     - planned: comes with the trim procedure (``trim_procedure``)
+     - tests/test_trim.py: ``test_beyond_full_scale_clamps_at_31`` (both
+       signs) and ``test_just_inside_full_scale_compares_30_and_31``; row
+       ``offset_trimmed`` on ``trim`` (30 samples, ss_cold and ss_hot)
+     - met: the tests pass (pytest, 2026-12-22); residual at most 2.69 mV
+       (ss_cold) and 2.32 mV (ss_hot), codes 0 to 5 and 32 to 42
+       (extracted input core, the other cells schematic; ``signoff sim signoff/rx_frontend.toml trim --corner ss_cold,ss_hot --samples 30 -j 2`` of 2026-12-22, operating points)
    * - lesser 1
      - noise undercounted: about 0.75 to 0.85 uArms typical
      - lesser
@@ -104,8 +113,13 @@ stands in ``signoff/pending``.
      - the offset moves with light (V(in) rises about 0.12 V at 300 uA)
      - lesser
      - the datasheet shows offset against average photocurrent
-     - the datasheet
-     - planned: comes with the datasheet
+     - the ``trim`` bench prints the trimmed offset at 30, 100 and 300 uA
+       (no row: the specification holds the trim in the dark);
+       doc/offset_trim.png (``make trim-plots``) and the datasheet
+     - shown, not a row: trimmed in the dark, the offset is -1.63 to +3.52
+       mV at 30 uA, +0.85 to +6.15 mV at 100 uA and +7.96 to +15.72 mV at
+       300 uA over the 60 samples
+       (extracted input core, the other cells schematic; ``signoff sim signoff/rx_frontend.toml trim --corner ss_cold,ss_hot --samples 30 -j 2`` of 2026-12-22, operating points)
    * - lesser 3
      - signal at RB's terminals rectifies slowly (>= 1 us)
      - lesser
@@ -174,3 +188,37 @@ stands in ``signoff/pending``.
      - met at the three crossings (``make crossings`` of 2026-12-22, the
        extracted core: range 145.65 mV worst, LSB 4.83 to 5.67 mV, coupling
        0.917, every headroom and feed row met) and at the five corners
+   * - drawn core 1
+     - the RD dummy bars float: the extraction holds them as nets of their
+       own (about 20 fF each, coupled to the dp and dn bars)
+     - lesser
+     - each dummy bar tied at its middle to its nearest rail (top to vss,
+       bottom to vdd) in layout/tia_core.tcl (design notes, item 43)
+     - DRC and LVS of ``signoff/tia_core.toml``; the extracted netlist
+       read for floating nets
+     - met: DRC and LVS pass (``signoff run signoff/tia_core.toml --only
+       drc,lvs``, 2026-12-22); the extraction of ``signoff sim ... core_ac
+       --corner tt`` holds no floating poly net
+   * - drawn core 2
+     - two offset sigmas, one unexplained: 15.7 and 14.6 mV extracted
+       against 18.7 and 17.5 mV on the schematic (30 samples each)
+     - lesser
+     - a one-device check of how the kit scales mismatch with fingers; the
+       design notes (item 44) say which sigma to plan with: the schematic's
+       18.7 mV
+     - ``make nf-mismatch`` (tools/nf_mismatch.py, its tests in
+       tests/test_nf_mismatch.py)
+     - shown: the split form has 4.5 % (M1) and 13.5 % (M2) more current
+       mismatch than one multi-finger device (500 copies each, tt, seed 1);
+       the lower extracted sigma is another draw of 30 samples, not an
+       effect of the layout
+   * - drawn core 3
+     - trim steps under mismatch (measured, holding): monotonic steps of
+       3.10 to 7.65 mV, range at least 136.6 mV against a largest untrimmed
+       offset of 42.7 mV
+     - lesser
+     - none needed; the trim search's tests hold a carry step off by half an
+       LSB either way to one LSB
+     - tests/test_trim.py (the carry cases); row ``offset_trimmed``
+     - met: residual at most 2.69 mV over 60 samples
+       (extracted input core, the other cells schematic; ``signoff sim signoff/rx_frontend.toml trim --corner ss_cold,ss_hot --samples 30 -j 2`` of 2026-12-22, operating points)
