@@ -1,0 +1,57 @@
+// Reset test for trim_reg: after reset, no output may be X or Z.
+// During reset, load and code are left undriven (code floats as Z, load is
+// an uninitialised X), and the clock runs: a fair tester gives them no value
+// yet. After release, load is driven low and code stays undriven. Each bit of
+// trim is checked with $isunknown right after rst_n falls (before any clock
+// edge), on every edge while reset is held, right after release, and on the
+// edges that follow with load low. Prints "reset_unknowns = N": the number
+// of trim bits that were X or Z at any of those checks.
+`timescale 1ns / 1ps
+module trim_reg_reset_tb;
+
+    localparam real T_CLK = 20.0;          // 50 MHz, the flow's clock
+
+    logic       clk = 1'b0;
+    logic       rst_n;                     // X until the reset is applied
+    logic       load;                      // X: never driven during reset
+    wire  [5:0] code;                      // Z: never driven at all
+    wire  [5:0] trim;
+
+    trim_reg dut (.clk(clk), .rst_n(rst_n), .load(load), .code(code), .trim(trim));
+
+    always #(T_CLK / 2) clk = ~clk;
+
+    logic [5:0] unknown = '0;              // bits seen X or Z after reset
+    int checks = 0;
+
+    task automatic look(input string what);
+        checks++;
+        for (int i = 0; i < 6; i++)
+            if ($isunknown(trim[i])) begin
+                if (!unknown[i])
+                    $display("UNKNOWN %0.1f ns %s: trim[%0d] = %b", $realtime, what, i, trim[i]);
+                unknown[i] = 1'b1;
+            end
+    endtask
+
+    initial begin
+        // Power-up with rst_n unknown for a while, over a clock edge.
+        #15 rst_n = 1'b0;                  // between edges (5 ns after one)
+        #0.5 look("right after rst_n falls");
+        repeat (3) begin @(posedge clk); #1 look("reset held, clock running"); end
+        #4 rst_n = 1'b1;                   // released between edges
+        #0.5 look("right after release");
+        load = 1'b0;
+        repeat (4) begin @(posedge clk); #1 look("after release, load low"); end
+        $display("checks = %0d", checks);
+        $display("reset_unknowns = %0d", $countones(unknown));
+        $finish;
+    end
+
+    initial begin
+        #10000;
+        $display("trim_reg_reset_tb: did not finish");
+        $fatal(1);
+    end
+
+endmodule
