@@ -5,6 +5,7 @@
 #   make layout-plot  its picture, doc/tia_core_layout.png
 #   make test       what CI runs: unit tests, then signoff on each configuration
 #   make crossings  the block benches once at the crossings, outside CI and make test
+#   make logic, flow, flow-plot   the trim register (see its section below)
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -106,3 +107,20 @@ crossings: setup netlists
 	echo "---- build/crossings/values.csv"; cat build/crossings/values.csv; \
 	echo "crossings: $$(( $$(date +%s) - start )) s, signoff sim exit status $$rc"; \
 	exit $$rc
+
+# ---- the trim register: its Icarus benches, its flow, its layout picture ----
+#   make logic       trim_reg's self-checking bench and reset test (Icarus)
+#   make flow        trim_reg through the stock OpenROAD flow (sky130hd) into build/flow
+#   make flow-plot   its routed layout, doc/trim_reg_layout.png
+.PHONY: logic flow flow-plot
+logic:
+	tb/run_logic.sh
+
+flow:
+	tclsh flow/run_flow.tcl
+
+TRIM_REG_GDS := build/flow/results/sky130hd/trim_reg/base/6_final.gds
+flow-plot: flow
+	@test -n "$(KLAYOUT_PY)" || { echo "set PYTHON_EXE (or KLAYOUT_PY) to a Python with the klayout module"; exit 1; }
+	$(KLAYOUT_PY) tools/plot_layout.py --gds $(TRIM_REG_GDS) \
+	  --lyp $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp --out doc/trim_reg_layout.png --width 600

@@ -243,3 +243,26 @@ yet), from the block's own working bench unless a sign-off bench is named.
     the schematic without wire estimates (`signoff sim ... ac --corner ss_hot`
     with and without `--schematic`): mostly x and `in`. Zt moves by 0.01 dB
     and noise by under 1 %.
+
+### The trim register (rtl/trim_reg.sv, tb/, flow/)
+42. **Hold at the fast corner before repair: -0.714 ns**, worst on the sign
+    bit's RESET_B (removal), 12 endpoints in all (the flow's post-tree
+    repair log, `tclsh flow/run_flow.tcl`). Cause: the constraints let load,
+    code and rst_n arrive as early as the clock edge (input delay -min 0),
+    while the built tree brings the clock to the flip-flops about 0.42 ns
+    later. Fix: repair after the tree with the constraints read again once
+    the tree is built (SKIP_CTS_REPAIR_TIMING = 1, flow/post_cts.tcl as
+    POST_CTS_TCL), CORNERS = slow fast and HOLD_SLACK_MARGIN = 0.1: the
+    repair put in 8 hold buffers, and the final timing gives 0.189 ns of
+    hold slack at the fast corner (0.779 at the slow one).
+43. **An infinite slack read as a number.** The first reader of the timing
+    report took `INF` as a double (Tcl's `string is double` accepts it), so
+    an unconstrained design would have passed with infinite slack. Fix: a
+    slack must be a plain decimal (tests/test_flow_reports.py has the case),
+    and flow/final_sta.tcl also refuses a slack beyond 1000 ns.
+44. **Test harness: tclsh on a pipe goes on after an error** and exits 0, so
+    the first report tests saw an empty answer instead of the error. Fix: the
+    tests wrap each script in `catch` and exit 1 on an error.
+45. **Test harness: Icarus lives in /usr/bin as well as /usr/local/bin**, so
+    the test that took Icarus off PATH still found it. Fix: that test gives
+    the bench a PATH of links to the shell's tools alone.
