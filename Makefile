@@ -5,6 +5,8 @@
 #   make layout-plot  its picture, doc/tia_core_layout.png
 #   make test       what CI runs: unit tests, then signoff on each configuration
 #   make crossings  the block benches once at the crossings, outside CI and make test
+#   make model-plots  the model's datasheet plots at tt (doc/zt_model_tt.png,
+#                   doc/noise_density.png, doc/eye_prbs15.png), outside CI
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -69,6 +71,13 @@ plots: eye
 	done
 	$(PY) tools/plot_zt.py --out doc/zt_corners.png \
 	  "tt 30 uA=build/zt_tt.txt" "ss_hot 30 uA=build/zt_ss_hot.txt" "ff_cold 30 uA=build/zt_ff_cold.txt"
+
+# ---- the model's datasheet plots, from the model bench's run at tt ----
+MODEL_RUN := build/signoff/rx_frontend.sim.model/spec/model/tt
+.PHONY: model-plots
+model-plots: setup netlists layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/rx_frontend.toml model --corner tt --samples 0
+	$(PY) tools/plot_model.py --run $(MODEL_RUN) --corner tt --outdir doc
 
 # ---- tests: the project's own, then signoff on every configuration ----
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -48,9 +48,11 @@ def bench_circuit(deck, root=ROOT):
         if low.startswith(".lib") or low.startswith("*"):
             continue
         if low.startswith(".param"):
-            ln = re.sub(r"\bvdd\s*=\s*\S+", "", ln, flags=re.I)
-            if not ln.split()[1:]:
+            words = [w for w in re.sub(r"\bvdd\s*=\s*", "vdd=", ln, flags=re.I).split()
+                     if not w.lower().startswith("vdd=")]
+            if len(words) < 2:
                 continue
+            ln = " ".join(words)
         out.append(ln.replace("$ROOT", str(root)))
     raise RunError(f"bench deck {deck} has no .control section")
 

@@ -20,7 +20,8 @@ phase together):
 
   i.e. 1/Hc = b0 + b1 (j f) - b2 f^2 with b0 = 1/Zc, b1 = 1/f_in + 1/f_d,
   b2 = 1/(f_in f_d). b0 comes from |Hc| at 10 MHz; b1 and b2 from the complex
-  value at the core's own upper -3 dB frequency f3 (relative to 10 MHz):
+  value at f3, the data point nearest the core's own upper -3 dB frequency
+  (relative to 10 MHz; the runs give 40 points a decade):
 
       b2 = (b0 - Re(1/Hc(f3))) / f3^2,    b1 = Im(1/Hc(f3)) / f3,
 
@@ -111,12 +112,13 @@ def value_at(f, h, f0):
 
 def core_poles(f, h, f_ref=F_REF):
     """(z, f_1, f_2) of h = z / ((1 + j f/f_1)(1 + j f/f_2)) from |h(f_ref)| and
-    the complex h at the data's upper -3 dB frequency; |f_1| <= |f_2|, a complex
-    pair when the data peak."""
+    the complex h at the data point nearest the upper -3 dB frequency;
+    |f_1| <= |f_2|, a complex pair when the data peak."""
     f, h = _check(f, h)
-    f3 = f_upper_3db(f, h, f_ref)
+    k = int(np.argmin(np.abs(np.log(f / f_upper_3db(f, h, f_ref)))))
+    f3 = f[k]                               # a point of the data: no interpolation
     b0 = 1 / abs(value_at(f, h, f_ref))
-    y = 1 / value_at(f, h, f3)
+    y = 1 / h[k]
     b2 = (b0 - y.real) / f3 ** 2
     b1 = y.imag / f3
     if b1 <= 0 or b2 <= 0:

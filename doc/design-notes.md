@@ -243,3 +243,52 @@ yet), from the block's own working bench unless a sign-off bench is named.
     the schematic without wire estimates (`signoff sim ... ac --corner ss_hot`
     with and without `--schematic`): mostly x and `in`. Zt moves by 0.01 dB
     and noise by under 1 %.
+
+### The model (model/, the command bench `model`)
+
+42. **The model's noise run stopped with "no data saved for Noise
+    analysis".** Its deck saved only outp and outn before `noise`, and
+    ngspice then keeps nothing for the noise plots. The runner failed the
+    bench as it must (ngspice's exit status and its "Error" line). Fix: the
+    noise deck saves nothing explicitly.
+43. **The whole-circuit decks did not load: "Cannot read environmental
+    variable ROOT".** benchlib/frontend.spice includes `$ROOT/...`, which
+    signoff fills in for its own decks but which ngspice reads from the
+    environment in a deck of the model's. Fix: the runner sets ROOT for
+    ngspice (and replaces $ROOT in the lines that it copies).
+44. **The model's f_hi came out 8.3 % above the transistors' at tt** (1457
+    against 1345 MHz; limit of the row model_f_hi 10 %) with the first fit: a
+    least-squares fit of two poles to the core's complex response from
+    10 MHz to its -6 dB point, and the follower's pole fitted to its own
+    response up to its -3 dB point (11.7 GHz). Cause, read from the block
+    runs: the core rolls off slowly from 100 MHz on (0.06 dB down at 100 MHz,
+    0.2 dB at 300 MHz), which two poles can't follow, so the fit traded the
+    -3 dB region for the phase further up; and the follower droops 0.28 dB
+    by 1.4 GHz where a pole at 11.7 GHz gives 0.03 dB. Fix: the parameters
+    are taken where the bandwidth is decided: the core's two poles from its
+    10 MHz magnitude and its complex value at its own -3 dB frequency, the
+    follower's pole from its droop at that same frequency. The model's f_hi
+    is then 3.3 to 4.1 % above the transistors' at the five corners; most of
+    what remains (2.5 % at tt) is the trim DAC and the wire estimates at dp
+    and dn, which the whole circuit has and core_ac does not.
+45. **The model's low corner came out at 2.4 kHz against the core's 5.2 kHz
+    at tt** with f_l fitted from 100 Hz to 1 MHz. The core is not a one-pole
+    high-pass down there: a path to DC remains (32 dBohm and 28 degrees of
+    lead at 100 Hz; see item 4). Fix: f_l is fitted over 10 kHz to 1 MHz,
+    the band of the noise figure and of the PRBS15 pattern's lines (38 kHz
+    and up): 4.8 kHz at tt.
+46. **A double pole came back 2.6 % apart in the model's own test.** The
+    quadratic's roots move as the square root of an error in its
+    coefficients, and the value at the -3 dB frequency was interpolated
+    between points. Fix: the fit uses the ac point nearest that frequency
+    (40 points a decade), not an interpolated value; the test's poles come
+    back within 1 %.
+47. **Fault B's first patch gave a core that could not be extracted** ("the
+    ports in and ib1 are shorted"): with RS_L at 1.15 um the layout script
+    puts the metal-2 wire from Rs's top end at RS_L/2 + 1.1 um, across the
+    M1/M0 row's ib1 bar. Such a catch would show nothing about the model.
+    Fix: the patch keeps that wire at the height that 11.5 um gives and joins
+    it to the shorter bar by a metal-1 lead, so that the slip reaches the
+    benches as the schematic has it. Open: the script's header says that a
+    size is one edit, but a short Rs needs the wire to its top end moved
+    too: 5.75 um extracts, 1.15 um shorts; lengths between were not tried.
