@@ -20,7 +20,8 @@ and prints, each as "name = number":
                 from in_rms_ua, raised by the eye's ISI penalty:
                 10 log10(Z0 x 50 uA / model's PRBS15 opening)
 and, for the record, the fitted parameters, the transistors' own figures and
-wander_mv (below). Every figure is the model's unless its name ends in _tr.
+wander_mv (below). zt_tr_db and f_hi_tr_mhz are the transistors' (frontend_ac);
+the other figures are the model's or compare the two.
 
 What the PRBS15 run shows about the low corner (Design review of the
 rx_frontend plan, lesser findings: the signal at RB's terminals rectifies
@@ -28,7 +29,9 @@ slowly): the pattern is 26.2 us long, so its line spectrum starts at 38 kHz,
 and its longest runs (15 bits, 12 ns) and its slow-moving density pass through
 the model's single high-pass pole f_l. wander_mv is how much that high-pass
 closes the eye: the PRBS15 eye with f_l taken to 1 mHz, less the eye with the
-fitted f_l. The model is linear: it cannot show rectification, a DC shift of
+fitted f_l (f_l is one pole fitted over 10 kHz to 1 MHz; the core's own
+path to DC below 1 kHz is not in it, and the pattern has no line there).
+The model is linear: it cannot show rectification, a DC shift of
 RB's operating point by the signal's own swing with a time constant of 1 us
 or more, nor any other large-signal effect; only a long transistor run can.
 
@@ -39,7 +42,6 @@ no figure printed, when a block run, a fit or a reading fails.
 import dataclasses
 import importlib.util
 import math
-import os
 import sys
 from pathlib import Path
 

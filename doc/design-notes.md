@@ -268,7 +268,7 @@ yet), from the block's own working bench unless a sign-off bench is named.
     are taken where the bandwidth is decided: the core's two poles from its
     10 MHz magnitude and its complex value at its own -3 dB frequency, the
     follower's pole from its droop at that same frequency. The model's f_hi
-    is then 3.3 to 4.1 % above the transistors' at the five corners; most of
+    is then 3.4 to 4.1 % above the transistors' at the five corners; most of
     what remains (2.5 % at tt) is the trim DAC and the wire estimates at dp
     and dn, which the whole circuit has and core_ac does not.
 45. **The model's low corner came out at 2.4 kHz against the core's 5.2 kHz
