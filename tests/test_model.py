@@ -192,22 +192,31 @@ def test_eye_of_a_wide_flat_model_is_the_ideal_opening():
     assert opening == pytest.approx(50e-3, rel=0.005)
 
 
-def test_eye_through_one_pole_against_its_settling():
-    # one pole at fp with 80 ps 20-80 % edges: a bit after the longest
-    # opposite run settles to 1 - exp(-UI/tau) of its step, less the edge's
-    # half-width; the worst '1' after a long run of '0's and the worst '0'
-    # after ones close the eye from both sides:
-    # opening ~= Z0 Ipp (1 - 2 exp(-(UI/2 + tau_d)/tau)) bounded by
-    # 1 - 2 exp(-(UI - edge/2)/tau) < opening/ideal < 1 - 2 exp(-UI/tau) + ...
-    # With fp = 400 MHz, tau = 398 ps, UI = 800 ps: exp(-800/398) = 0.134,
-    # so the opening lies within 0.55 and 0.80 of the ideal 50 mV; with
-    # fp = 4 GHz it is above 0.99.
-    slow = zt.ZtModel(z0=1000.0, f_l=1e-3, f_in=4e8, f_d=1e14, f_sf=1e15)
-    fast = zt.ZtModel(z0=1000.0, f_l=1e-3, f_in=4e9, f_d=1e14, f_sf=1e15)
-    o_slow, _, _, _ = bench.prbs_eye(slow, BITS7)
-    o_fast, _, _, _ = bench.prbs_eye(fast, BITS7)
-    assert 0.55 * 50e-3 < o_slow < 0.80 * 50e-3
-    assert o_fast > 0.99 * 50e-3
+@pytest.mark.parametrize("fp", [4e8, 8e8])
+def test_eye_through_one_pole_against_its_settling(fp):
+    # One pole, tau = 1/(2 pi fp); PRBS7's runs (6 zeros, 7 ones) settle to
+    # within exp(-12) first. A lone '1' after zeros rises as the step response
+    # 1 - exp(-t/tau) and a lone '0' after ones falls alike, so sampled t after
+    # its boundary the eye is 1 - 2 exp(-t/tau) of the ideal 50 mV.
+    # Ideal edges, sampled at the bit's end (t = UI): the upper bound
+    #   1 - 2 exp(-UI/tau).
+    # Linear edges of Te = 133.3 ps centred on the boundaries, sampled before
+    # the next edge begins (t = UI - Te/2, less one step of the delay search,
+    # UI/64 = 12.5 ps), where the ramp's response is
+    # 1 - exp(-t/tau) sinh(Te/2tau)/(Te/2tau): the lower bound
+    #   1 - 2 exp(-(UI - Te/2 - UI/64)/tau) sinh(Te/2tau)/(Te/2tau).
+    # fp = 400 MHz: tau = 397.9 ps; upper 1 - 2 exp(-2.0106) = 0.7322;
+    # lower 1 - 2 exp(-720.8/397.9)(1.0047) = 1 - 2 (0.1634)(1.0047) = 0.6716.
+    # fp = 800 MHz: tau = 198.9 ps; upper 0.9641, lower 0.9457.
+    tau = 1 / (2 * math.pi * fp)
+    te = bench.prbs7.EDGE
+    x = te / 2 / tau
+    upper = 1 - 2 * math.exp(-bench.UI / tau)
+    lower = 1 - 2 * math.exp(-(bench.UI - te / 2 - bench.UI / 64) / tau) * math.sinh(x) / x
+    m = zt.ZtModel(z0=1000.0, f_l=1e-3, f_in=fp, f_d=1e14, f_sf=1e15)
+    opening, _, _, _ = bench.prbs_eye(m, BITS7)
+    assert lower * 50e-3 <= opening <= upper * 50e-3
+    assert upper - lower < 0.07
 
 
 def test_eye_of_an_inverting_model_is_closed():
@@ -222,3 +231,13 @@ def test_baseline_wander_of_a_high_corner():
     m = zt.ZtModel(z0=1000.0, f_l=1e6, f_in=1e13, f_d=1e14, f_sf=1e15)
     opening, _, _, _ = bench.prbs_eye(m, BITS7)
     assert 0.85 * 50e-3 < opening < 0.99 * 50e-3
+
+
+def test_upper_3db_takes_the_last_fall():
+    # a notch that dips 6 dB at 200 MHz, then the pole at 1.2 GHz: the ac
+    # bench's fall=last takes the pole, not the notch
+    jf = 1j * F
+    notch = (1 + jf / 2e8 / 10 + (jf / 2e8) ** 2) / (1 + jf / 2e8 / 5 + (jf / 2e8) ** 2)
+    h = 1000.0 * notch / (1 + jf / 1.2e9)
+    assert abs(h[np.argmin(abs(F - 2e8))]) < 1000 / math.sqrt(2)
+    assert zt.f_upper_3db(F, h) == pytest.approx(1.2e9, rel=0.03)
