@@ -69,8 +69,15 @@ stands in ``signoff/pending``.
        row
      - serious
      - plant the sign bit left out of the reset branch
-     - the logic ``[[fault]]``
-     - planned: comes with trim_reg (``fault_logic``)
+     - the logic ``[[fault]]`` ``sign_out_of_reset``
+       (tests/faults/sign_out_of_reset.patch, fails ``logic_reset``); the
+       self-checking bench (tb/trim_reg_tb.sv) compares every output with
+       its reset value; tests/test_logic.py runs both mutants
+     - met: the fault is caught, ``logic_reset`` reads 1 unknown output
+       (``signoff run signoff/rx_frontend.toml --only faults``, 2026-12-22);
+       the same mutant gives failures = 10 in the self-checking bench; a
+       wrong reset constant (a known 1) gives reset_unknowns = 0 and is
+       caught by ``failures`` (tests/test_logic.py, RTL in Icarus)
    * - R5
      - the trim search as 480 separate launches would take 15 to 20 minutes
        of CI
@@ -124,8 +131,15 @@ stands in ``signoff/pending``.
      - signal at RB's terminals rectifies slowly (>= 1 us)
      - lesser
      - the model's long-run eye
-     - the model
-     - planned: comes with the model
+     - the ``model`` bench's PRBS15 run (32767 bits, 26.2 us a period)
+       prints ``wander_mv``: how much the fitted low corner closes the eye;
+       the datasheet says what the linear model cannot show
+     - shown in part: baseline wander closes the 40 to 60 mV PRBS15 eye by
+       0.11 to 0.18 mV at the five corners (model, fitted to the extracted
+       core's block runs; ``signoff sim signoff/rx_frontend.toml model
+       --corner C``, 2026-12-22). Not shown: the rectification itself, a
+       large-signal effect that the linear model cannot hold and that no
+       transistor run of 1 us or longer has looked at
    * - second review, case 1
      - gain, bandwidth and noise were never held at 300 uA
      - serious
@@ -222,3 +236,38 @@ stands in ``signoff/pending``.
      - tests/test_trim.py (the carry cases); row ``offset_trimmed``
      - met: residual at most 2.69 mV over 60 samples
        (extracted input core, the other cells schematic; ``signoff sim signoff/rx_frontend.toml trim --corner ss_cold,ss_hot --samples 30 -j 2`` of 2026-12-22, operating points)
+   * - third milestone 1
+     - the model's first fit put its f_hi 8.3 % above the transistors' at
+       tt: the core rolls off slowly from 100 MHz and the follower droops
+       0.28 dB by 1.4 GHz
+     - lesser
+     - the core's poles from its complex value at its own -3 dB frequency,
+       the follower's pole from its droop there (design notes, item 51)
+     - project row ``model_f_hi`` (within 10 %, every corner) on ``model``;
+       locked row ``model_agrees``
+     - met: f_hi 3.4 to 4.1 % above the transistors'; Zt within 0.032 dB
+       at 10 MHz (model against a fresh whole-circuit ac run of the
+       extracted core; ``signoff sim ... model --corner C``, 2026-12-22)
+   * - third milestone 2
+     - circuit fault B (Rs's length typed a decade short) must move the
+       model's figure as well as the transistors'
+     - lesser
+     - two ``[[fault]]`` entries of tests/faults/rs_unit_slip.patch, planted
+       in the schematic and the layout script: ``fails = "spec:noise"`` and
+       ``fails = "spec:model_noise"`` (project row on ``model.in_rms_ua``)
+     - ``signoff run signoff/rx_frontend.toml --only faults``
+     - met: both caught; noise 1.69 to 2.74 uArms and the model's 1.72 to
+       2.53 uArms under the fault (0.60 to 0.81 and 0.61 to 0.76 without),
+       2026-12-22
+   * - third milestone 3
+     - the flow's hold slack at the fast corner was -0.714 ns before repair
+       (inputs may arrive with the clock edge while the tree delays the clock
+       about 0.42 ns)
+     - serious
+     - CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1 ns, repair after the tree
+       with the constraints read again (design notes, item 45)
+     - locked rows ``flow_setup``, ``flow_hold``, ``flow_routed`` on
+       ``flow``
+     - met: setup 13.80 ns (slow), hold 0.189 ns (fast), 0 route
+       violations (``signoff sim signoff/rx_frontend.toml flow``, 2026-12-22)
+
