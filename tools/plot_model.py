@@ -11,12 +11,16 @@ writes DIR's curves to doc/zt_model_<corner>.png, doc/noise_density.png and
 doc/eye_prbs15.png. A missing or short file stops it with an error.
 """
 import argparse
+import sys
 from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_zt import zt_axes  # noqa: E402
 
 
 def load(path, cols, rows):
@@ -42,12 +46,7 @@ def main(argv=None):
     fig, ax = plt.subplots(figsize=(6, 3.4))
     ax.semilogx(d[:, 0], d[:, 2], lw=2.2, color="0.7", label="transistors (whole circuit, 30 uA, code 0)")
     ax.semilogx(d[:, 0], d[:, 1], lw=1.0, color="C0", label="model Zt(s)")
-    ax.axhline(56, color="0.4", lw=0.6, ls="--", label="56 dBohm limit")
-    ax.set_xlim(100, 10e9)
-    ax.set_ylim(20, 70)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("|Zt| (dBohm)")
-    ax.grid(True, which="both", lw=0.3)
+    zt_axes(ax)
     ax.legend(fontsize=7)
     ax.set_title(f"|Zt|: model and transistors, {src}", fontsize=8)
     fig.tight_layout()

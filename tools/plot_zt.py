@@ -13,6 +13,17 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
+def zt_axes(ax):
+    """The |Zt| axes that every datasheet plot of it shares: 100 Hz to 10 GHz,
+    20 to 70 dBohm, the 56 dBohm limit drawn."""
+    ax.axhline(56, color="0.4", lw=0.6, ls="--", label="56 dBohm limit")
+    ax.set_xlim(100, 10e9)
+    ax.set_ylim(20, 70)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("|Zt| (dBohm)")
+    ax.grid(True, which="both", lw=0.3)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--out", required=True)
@@ -26,13 +37,8 @@ def main(argv=None):
         if d.ndim != 2 or d.shape[1] < 2 or len(d) < 10:
             raise SystemExit(f"{path}: not a two-column frequency response")
         ax.semilogx(d[:, 0], d[:, 1], label=label)
-    ax.axhline(56, color="0.4", lw=0.6, ls="--", label="56 dBohm limit")
+    zt_axes(ax)
     ax.axvline(700e6, color="0.6", lw=0.6, ls=":", label="700 MHz")
-    ax.set_xlim(100, 10e9)
-    ax.set_ylim(20, 70)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("|Zt| (dBohm)")
-    ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
     ax.set_title(a.title, fontsize=9)
     fig.tight_layout()
