@@ -8,8 +8,8 @@ the drawn core (second landing), with the
 failing case, its severity, the fix (or the reason for none), the test or run
 that covers it, and its state. A state names the run that gave it and says
 whether its figures come from the schematic or the extracted layout;
-"planned" means that the part it guards is not built yet and the finding
-stands in ``signoff/pending``.
+"planned" would mean that the part it guards is not built yet and the
+finding stands in ``signoff/pending``; no finding is planned now.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,8 @@ stands in ``signoff/pending``.
        mirrors near 1:5; LSB 4.5 mV typical, range >= 140 mV each sign
      - ``dark`` prints the untrimmed offset at every corner; ``feed_match``
        on ``bias_op``; ``trim_lsb``, ``trim_range`` on ``dac_steps``;
-       ``trim.raw_mv`` over the samples comes with the trim procedure; row
+       ``trim.raw_mv`` over the samples and the locked row ``offset_trimmed``
+       on ``trim`` (30 samples, ss_cold and ss_hot); row
        ``offset_sigma`` (``dark``, 30 samples, ss_cold and ss_hot, sigma at
        most 20 mV)
      - systematic: dark offset -12.3 to +12.6 mV over the corners; random:
@@ -52,7 +53,8 @@ stands in ``signoff/pending``.
        -11.8 to +42.7 mV) over 30 samples, met (it was 26.8 and 28.2 mV on
        the first cut's schematic; three attempts in the design notes, item
        20); LSB 4.82 to 5.56 mV; range 143.95 mV worst (ss_hot); feed match
-       -0.27 % worst; ``offset_trimmed`` planned
+       -0.27 % worst; trimmed residual at most 2.69 mV over the 60 samples
+       (``trim``, the same runs and ``make datasheet-runs`` of 2026-12-22)
        (extracted input core, the other cells schematic; the runs ``signoff sim signoff/rx_frontend.toml BENCH --corner C``, one bench at one corner each, of 2026-12-22)
    * - R3
      - ss_cold in the dark: an NMOS RB1 replica needs 1.84 V against 1.62 V

@@ -196,9 +196,11 @@ nf-mismatch` (how the kit's mismatch scales with fingers, 15 minutes),
 generated into `doc/datasheet_table.rst`).
 
 `.ci/run` installs what is missing and runs `make test`; its last line is
-its wall time: 158 s on a clean clone with an empty HOME on this 8-core
-machine (2026-12-22, commit a6c170a; the sign-off's spec check took 117 s of
-it, `tia_core`'s sign-off about 15 s).
+its wall time: 203 s on a clean clone with an empty HOME on this 8-core
+machine (2026-12-22, commit b992c5e; rx_frontend's spec check took 153 s of
+it, with the trim's 60 sessions, the model at five corners and trim_reg's
+flow; its four faults 17 s; `tia_core`'s sign-off about 15 s). Both
+configurations ended SIGNOFF PASS.
 
 The project needs `signoff`, the sign-off tool of this workplace (with
 ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and
