@@ -227,7 +227,7 @@ More figures of the same runs:
 - **Power** (``dark``): 5.47 to 5.54 mW at tt (code 0 and both full-scale
   codes); 4.50 to 4.66 mW at the slow corners and 6.49 to 6.58 mW at the
   fast ones.
-- **The core alone** (``core_ac``, |v(dp, dn)/i_pd| before the followers):
+- **The core alone** (``core_ac``, \|v(dp, dn)/i_pd\| before the followers):
   60.9 dBohm and 1464 MHz at tt; 59.2 to 62.9 dBohm over the corners.
 - **Model parameters at tt** (``model``): Z0 59.79 dBohm; f_l 4.84 kHz; the
   core's two poles a complex pair of 1950 MHz, Q 0.56; follower gain 0.878
@@ -240,13 +240,13 @@ Typical curves
 .. figure:: zt_corners.png
    :width: 90 %
 
-   |Zt| at tt, ss_hot and ff_cold, 30 uA, trim code 0 (extracted; ``make
+   \|Zt\| at tt, ss_hot and ff_cold, 30 uA, trim code 0 (extracted; ``make
    plots``, ``ac`` bench).
 
 .. figure:: zt_model_tt.png
    :width: 80 %
 
-   |Zt| of the model over the transistors' at tt (model and extracted;
+   \|Zt\| of the model over the transistors' at tt (model and extracted;
    ``make model-plots``, ``model`` bench). Below 1 kHz the transistors keep
    a path to DC that the model's one-pole high-pass does not hold.
 
@@ -254,7 +254,7 @@ Typical curves
    :width: 80 %
 
    Input-referred noise density at tt, 30 uA, code 0 (``.noise`` of the
-   whole circuit over |Zt(f)|, extracted; ``make model-plots``). It rises
+   whole circuit over \|Zt(f)\|, extracted; ``make model-plots``). It rises
    towards 10 kHz as Zt falls through its low corner.
 
 .. figure:: eye_tt.png
