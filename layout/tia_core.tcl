@@ -295,14 +295,21 @@ rect m2 [expr {$xm - $dxm}] -1.05 $X_G1 -0.55        ;# g1
 rect m2 $ring_l -0.25 $X_IB1 0.25                  ;# ib1, from the tap ring
 via v1 $ring_l 0
 rect m2 $X_IRB1 0.55 [expr {$xm + $dxm}] 1.05      ;# irb1
-set ypm [expr {$wf / 2.0 + 0.825}]
-foreach k {0 1} side {-1 1} {
-    set x [expr {$xm + ($k - 0.5) * $dxm}]
-    rect m1 [expr {$x - 0.115}] [expr {$side * ($wf / 2.0 + 0.25)}] [expr {$x + 0.115}] [expr {$side * $ypm}]
-    via1v $x [expr {$side * $ypm}]
-    rect m2 $X_IRB1 [expr {$side * $ypm - 0.2}] [expr {$xm + 0.5}] [expr {$side * $ypm + 0.2}]
+# an RB strip's two gates (both on its replica's bias net): each gate's pad
+# above and below the fingers up on metal 1, across on metal 2 to the bias
+# riser at xr; xc is the strip's centre, w its finger width
+proc rb_gates {xc w xr} {
+    global dxm
+    set ypm [expr {$w / 2.0 + 0.825}]
+    foreach k {0 1} side {-1 1} {
+        set x [expr {$xc + ($k - 0.5) * $dxm}]
+        rect m1 [expr {$x - 0.115}] [expr {$side * ($w / 2.0 + 0.25)}] [expr {$x + 0.115}] [expr {$side * $ypm}]
+        via1v $x [expr {$side * $ypm}]
+        rect m2 $xr [expr {$side * $ypm - 0.2}] [expr {$xc + 0.5}] [expr {$side * $ypm + 0.2}]
+    }
+    riser $xr [expr {-$ypm - 0.3}] [expr {$ypm + 0.3}] [expr {-$ypm}] 0.8 $ypm
 }
-riser $X_IRB1 [expr {-$ypm - 0.3}] [expr {$ypm + 0.3}] [expr {-$ypm}] 0.8 $ypm
+rb_gates $xm $wf $X_IRB1
 
 # Rs beside M1: a vertical bar, top end on in, bottom end on vss
 set rs [device rs sky130_fd_pr__res_generic_po [list w $RS_W l $RS_L nx 1 m 1 guard 0]]
@@ -334,13 +341,7 @@ foreach c {0 1 2} dy {-0.8 0 0.8} { via1v [expr {$xm2 + ($c - 1) * $dxm}] $dy }
 rect m2 [expr {$xm2 - $dxm}] -1.05 $X_G2 -0.55               ;# g2
 rect m2 $xm2 -0.25 $X_IB2 0.25                                ;# ib2
 rect m2 $X_IRB2 0.55 [expr {$xm2 + $dxm}] 1.05                ;# irb2
-foreach k {0 1} side {-1 1} {
-    set x [expr {$xm2 + ($k - 0.5) * $dxm}]
-    rect m1 [expr {$x - 0.115}] [expr {$side * ($MRB_W / 2.0 + 0.25)}] [expr {$x + 0.115}] [expr {$side * $ypm}]
-    via1v $x [expr {$side * $ypm}]
-    rect m2 $X_IRB2 [expr {$side * $ypm - 0.2}] [expr {$xm2 + 0.5}] [expr {$side * $ypm + 0.2}]
-}
-riser $X_IRB2 [expr {-$ypm - 0.3}] [expr {$ypm + 0.3}] [expr {-$ypm}] 0.8 $ypm
+rb_gates $xm2 $MRB_W $X_IRB2
 
 # M2/M3: one common-centroid row on the source net vss
 set p23 [cc_pattern M2 $M2_NF x g2 M3 $M3_NF ib2 ib2 vss $NDUM]
