@@ -316,6 +316,10 @@ set rs [device rs sky130_fd_pr__res_generic_po [list w $RS_W l $RS_L nx 1 m 1 gu
 set xr 6.0
 place $rs $xr 0
 set yrs [expr {$RS_L / 2.0 + 1.1}]
+# the metal-2 wire from Rs' top end to the in riser crosses over the M1/M0
+# row, so it runs at least 0.5 um above the row's outermost bars (hrow);
+# a shorter Rs reaches it by a metal-1 lead
+set yin [expr {max($yrs, $hrow + 0.5)}]
 
 # M1/M0: one common-centroid row on the source net in
 set p10 [cc_pattern M1 $M1_NF dp g1 M0 $M0_NF ib1 ib1 in $NDUM]
@@ -390,12 +394,13 @@ set yb10 [dict get [lindex $row10 0] in]
 # in: the M1/M0 sources and dummy gates, Rs' top end, Cc1's bottom plate
 set ys [bary $row10 in]
 set ylo [lmin $ys]
-riser $X_IN [expr {$ylo - 0.3}] $Y_CAP {*}$ys $yrs
+riser $X_IN [expr {$ylo - 0.3}] $Y_CAP {*}$ys $yin
 via v3 $X_IN [expr {$Y_CAP - 0.2}]
 rect m4 [expr {$X_IN - 0.3}] [expr {$Y_CAP - 0.4}] [expr {$xs1 + 0.24}] [expr {$Y_CAP}]
 rect m4 [expr {$xs1 - 0.24}] [expr {$Y_CAP - 0.4}] [expr {$xs1 + 0.24}] [expr {$ycb + 1.0}]
-rect m2 $xr [expr {$yrs - 0.25}] $X_IN [expr {$yrs + 0.25}]
-via v1 $xr $yrs
+rect m2 $xr [expr {$yin - 0.25}] $X_IN [expr {$yin + 0.25}]
+if {$yin > $yrs} { rect m1 [expr {$xr - 0.15}] $yrs [expr {$xr + 0.15}] $yin }
+via v1 $xr $yin
 # a gate net's riser from its bars up to the MIMs, and onto a top plate by metal 4
 proc cap_feed {x ys} {
     global Y_CAP ycap
@@ -542,7 +547,7 @@ foreach x [list $X_GR_L $X_GR_R] {
 
 # ---- labels: the ports in the schematic's order, and the inner nets probed by the benches ----
 set ymid [expr {($Y_CAP + 6.0) / 2.0}]
-pin in    m2 [expr {$X_IN - 3.0}] $yrs 1
+pin in    m2 [expr {$X_IN - 3.0}] $yin 1
 pin dp    m3 $X_DP [expr {$Y_VSS - 2.0}] 2
 pin dn    m3 $X_DN [expr {$Y_VSS - 2.0}] 3
 pin ib1   m3 $X_IB1 0 4

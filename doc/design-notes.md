@@ -394,8 +394,13 @@ dark only. Plot: doc/offset_trim.png.
     ports in and ib1 are shorted"): with RS_L at 1.15 um the layout script
     puts the metal-2 wire from Rs's top end at RS_L/2 + 1.1 um, across the
     M1/M0 row's ib1 bar. Such a catch would show nothing about the model.
-    Fix: the patch keeps that wire at the height that 11.5 um gives and joins
-    it to the shorter bar by a metal-1 lead, so that the slip reaches the
-    benches as the schematic has it. Open: the script's header says that a
-    size is one edit, but a short Rs needs the wire to its top end moved
-    too: 5.75 um extracts, 1.15 um shorts; lengths between were not tried.
+    First fix, in the patch: it kept that wire at the height that 11.5 um
+    gives and joined it to the shorter bar by a metal-1 lead. That mended
+    the script's fault in the planted bug instead of in the script, whose
+    header says that a size is one edit. Fix at its depth: the script runs
+    the wire from Rs' top end to the in riser at least 0.5 um above the
+    M1/M0 row's outermost bars, and a shorter Rs reaches it by a metal-1
+    lead. At 11.5 um the GDS is the same shape for shape (KLayout XOR of
+    every layer); at 1.15 um DRC and LVS pass (`signoff run
+    signoff/tia_core.toml --only drc,lvs` on the slipped script). The patch
+    is now the two size lines alone.
