@@ -196,11 +196,14 @@ nf-mismatch` (how the kit's mismatch scales with fingers, 15 minutes),
 generated into `doc/datasheet_table.rst`).
 
 `.ci/run` installs what is missing and runs `make test`; its last line is
-its wall time: 203 s on a clean clone with an empty HOME on this 8-core
-machine (2026-12-22, commit b992c5e; rx_frontend's spec check took 153 s of
-it, with the trim's 60 sessions, the model at five corners and trim_reg's
-flow; its four faults 17 s; `tia_core`'s sign-off about 15 s). Both
-configurations ended SIGNOFF PASS.
+its wall time: 192 s on a clean clone (`git clone . /tmp/x`) with an empty
+HOME on this 8-core machine (2026-12-22, commit 5b99d11; rx_frontend's spec
+check took 144 s of it, with the trim's 60 sessions, the model at five
+corners and trim_reg's flow; its four faults 14 s; `tia_core`'s sign-off
+about 10 s). Both configurations ended SIGNOFF PASS. With no `../shared`
+beside that clone, signoff's lock check had nothing to compare (N/A); an
+earlier run on a clone with it beside (commit b992c5e, 203 s) passed the
+lock check too.
 
 The project needs `signoff`, the sign-off tool of this workplace (with
 ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and
