@@ -1,7 +1,7 @@
 # rx_frontend: build and test targets.
 #   make netlists   leaf netlists from the xschem schematics into build/
 #   make eye        the main job: PRBS7 eyes at typical for 30, 37.5 and 300 uA, with a plot
-#   make layout     the input core's layout (Magic) into build/layout/tia_core.gds
+#   make layout     the drawn leaves' layouts (Magic) into build/layout/CELL.gds
 #   make layout-plot  its picture, doc/tia_core_layout.png
 #   make test       what CI runs: unit tests, then signoff on each configuration
 #   make crossings  the block benches once at the crossings, outside CI and make test
@@ -29,13 +29,17 @@ build/%.spice: cells/%.sch
 	  -o $(CURDIR)/build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# ---- the input core's layout: a Magic script with the kit's device generators ----
+# ---- the drawn leaves: one Magic script each (layout/CELL.tcl, sourcing
+# layout/lib.tcl) into build/layout/CELL.gds; every script runs each time ----
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := tia_core
 .PHONY: layout
 layout:
-	@rm -f build/layout/tia_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl </dev/null
-	@test -s build/layout/tia_core.gds || { echo "layout/tia_core.tcl wrote no GDS"; exit 1; }
+	@set -e; for c in $(DRAWN); do \
+	  rm -f build/layout/$$c.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl </dev/null; \
+	  test -s build/layout/$$c.gds || { echo "layout/$$c.tcl wrote no GDS"; exit 1; }; \
+	done
 
 # its picture for the datasheet, drawn by KLayout's Python module
 KLAYOUT_PY ?= $(PYTHON_EXE)
@@ -60,7 +64,7 @@ $(VENV)/.done:
 # ---- the main job: PRBS7 eyes at typical, 30, 37.5 (50 uApp) and 300 uA average ----
 EYE_RUNS := build/signoff/rx_frontend.sim.eye/spec/eye
 .PHONY: eye
-eye: setup netlists
+eye: setup netlists layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/rx_frontend.toml eye --corner tt --at iavg=30u,37.5u,300u
 	$(PY) tools/plot_eye.py --out doc/eye_tt.png \
 	  "30 uA=$(EYE_RUNS)/tt_iavg_30u/eye.txt" "37.5 uA=$(EYE_RUNS)/tt_iavg_37.5u/eye.txt" \
@@ -110,7 +114,7 @@ CROSS_BENCHES := core_ac buffer_ac bias_op dac_steps dark ref_step
 CROSS_CORNERS := ff_hot_1v62,ss_cold_rclow,ff_cold_rchigh
 CROSS_J       ?= 2
 .PHONY: crossings
-crossings: setup netlists
+crossings: setup netlists layout
 	@mkdir -p build/crossings; start=$$(date +%s); \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CROSS_CFG) $(CROSS_BENCHES) \
 	  --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_J) --out build/crossings/run \

@@ -27,247 +27,9 @@ set RD_W 4;   set RD_L 63.9; set RD_SEG 2   ;# each RD as RD_SEG series bars
 set CC_W 35.2; set CC_L 35.2
 set NDUM 1                           ;# dummy finger pairs at each end of a mirror array
 
-# ---- output ----
-set here [file dirname [file normalize [info script]]]
-set outdir [file normalize build/layout]
-file delete -force $outdir
-file mkdir $outdir
-cd $outdir
-
-# ---- small helpers (um, on the 5 nm grid) ----
-proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-proc lmin {l} { return [tcl::mathfunc::min {*}$l] }
-proc lmax {l} { return [tcl::mathfunc::max {*}$l] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um \
-               [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
-    paint $layer
-}
-# a via1 whose metal-1 enclosure grows along y (columns and gate stubs sit
-# 0.46 um apart, too close for the kit's via1, which grows metal 1 along x)
-proc via1v {x y} {
-    set x [g $x]; set y [g $y]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2   [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-}
-# a via (mcon v1 v2 v3) centred at x y, drawn by the kit's via procedures
-proc via {kind x y} {
-    set s [dict get {mcon 0.17 v1 0.26 v2 0.28 v3 0.32} $kind]
-    set h [expr {$s / 2.0}]
-    set x [g $x]; set y [g $y]
-    box values [g [expr {$x - $h}]]um [g [expr {$y - $h}]]um [g [expr {$x + $h}]]um [g [expr {$y + $h}]]um
-    switch $kind {
-        mcon { sky130::mcon_draw }
-        v1   { sky130::via1_draw }
-        v2   { sky130::via2_draw }
-        v3   { sky130::via3_draw }
-    }
-}
-# a label on metal in the top cell; port order follows the schematic
-proc pin {name layer x y {port 0}} {
-    box values [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
-    label $name c $layer
-    if {$port > 0} {
-        port make $port
-        port use signal
-    }
-}
-# a device cell drawn by the kit's generator, each in a cell of its own
-set made {}
-proc device {name drawproc params} {
-    global made
-    if {[lsearch $made $name] >= 0} { return $name }
-    load $name -silent
-    box values 0 0 0 0
-    set d [dict merge [sky130::${drawproc}_defaults] $params]
-    sky130::${drawproc}_draw $d
-    save $name
-    lappend made $name
-    load tia_core -silent
-    return $name
-}
-# x centres (um, from the cell's origin) of the rectangles of one layer in a
-# saved cell: the columns (diffusion contacts) and fingers (gates) as drawn
-proc xcentres {cell layers} {
-    set f [open $cell.mag]
-    set on 0
-    set xs {}
-    set unit 0.01                     ;# lambda is 10 nm unless the file says otherwise
-    while {[gets $f line] >= 0} {
-        if {[lindex $line 0] eq "magscale"} {
-            set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
-        } elseif {[string match "<< * >>" $line]} {
-            set on [expr {[lsearch $layers [lindex $line 1]] >= 0}]
-        } elseif {$on && [lindex $line 0] eq "rect"} {
-            lassign [lrange $line 1 4] x1 y1 x2 y2
-            lappend xs [expr {($x1 + $x2) * $unit / 2.0}]
-        }
-    }
-    close $f
-    set u {}
-    foreach x [lsort -real $xs] {
-        if {[llength $u] == 0 || $x - [lindex $u end] > 0.01} { lappend u $x }
-    }
-    return $u
-}
-# the gate contacts of a saved cell: {x side} with side 1 above the diffusion, -1 below
-proc gatepads {cell} {
-    set f [open $cell.mag]
-    set on 0
-    set unit 0.01
-    set pads {}
-    while {[gets $f line] >= 0} {
-        if {[lindex $line 0] eq "magscale"} {
-            set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
-        } elseif {[string match "<< * >>" $line]} {
-            set on [expr {[lindex $line 1] eq "polycont"}]
-        } elseif {$on && [lindex $line 0] eq "rect"} {
-            lassign [lrange $line 1 4] x1 y1 x2 y2
-            lappend pads [list [expr {($x1 + $x2) * $unit / 2.0}] [expr {$y1 + $y2 > 0 ? 1 : -1}]]
-        }
-    }
-    close $f
-    return $pads
-}
-proc place {cell x y {orient 0}} {
-    box values 0 0 0 0
-    if {$orient == 0} {
-        getcell $cell child 0 0 parent [g $x]um [g $y]um
-    } else {
-        getcell $cell $orient child 0 0 parent [g $x]um [g $y]um
-    }
-}
-
-# ---- the common-centroid pattern, from the finger counts (layout/cc_pattern.tcl) ----
-source [file join $here cc_pattern.tcl]
-
-# ---- a transistor row: pieces -> diffusion strips -> generator cells -> wiring ----
-# rows:      net -> y of its metal-2 bar over the diffusion (relative to yc)
-# top, bot:  gate nets whose metal-2 bars run above / below, innermost first
-# ext:       net -> {xmin xmax} that its bars must reach (risers outside the row)
-# Returns a dict: net -> list of {y xmin xmax} bars, and the row's x extent.
-proc mos_row {name model pieces L wf src x0 yc rows top bot ext} {
-    # split the pieces into diffusion strips: pieces touch on a shared source
-    set strips {}
-    set cols {}; set fings {}
-    foreach p $pieces {
-        lassign $p dev nf orient dnet gnet
-        switch $orient {
-            SDS { set pc [list [list S $src] [list D $dnet] [list S $src]] }
-            SD  { set pc [list [list S $src] [list D $dnet]] }
-            DS  { set pc [list [list D $dnet] [list S $src]] }
-        }
-        if {[llength $cols] > 0 && [lindex $cols end 0] eq "S" && [lindex $pc 0 0] eq "S"} {
-            set cols [concat $cols [lrange $pc 1 end]]
-        } else {
-            if {[llength $cols] > 0} { lappend strips [list $cols $fings] }
-            set cols $pc; set fings {}
-        }
-        for {set k 0} {$k < $nf} {incr k} { lappend fings $gnet }
-    }
-    lappend strips [list $cols $fings]
-
-    set gap 0.6                       ;# column to column across a diffusion break
-    set x $x0
-    set colx {}; set coln {}; set fx {}; set fnet {}; set fside {}
-    foreach s $strips {
-        lassign $s cols fings
-        set nf [llength $fings]
-        set cell [device ${model}_[string map {. p} $L]_[string map {. p} $wf]_$nf \
-            sky130_fd_pr__$model [list w $wf l $L nf $nf m 1 guard 0]]
-        # the columns and fingers where the generator drew them
-        set cx [xcentres $cell {ndiffc pdiffc}]
-        set gx [xcentres $cell {nmos pmos}]
-        set pads [gatepads $cell]
-        if {[llength $cx] != $nf + 1 || [llength $gx] != $nf} { error "$cell: [llength $cx] columns, [llength $gx] gates" }
-        set off [expr {$x - [lindex $cx 0]}]
-        place $cell $off $yc
-        for {set c 0} {$c <= $nf} {incr c} {
-            lappend colx [expr {$off + [lindex $cx $c]}]
-            lappend coln [lindex $cols $c 1]
-        }
-        for {set k 0} {$k < $nf} {incr k} {
-            lappend fx [expr {$off + [lindex $gx $k]}]
-            lappend fnet [lindex $fings $k]
-            # the finger's gate contacts as drawn: one side (alternating, for
-            # short gates in a strip) or both; each gets a stub to its bar
-            set sides {}
-            foreach pd $pads {
-                if {abs([lindex $pd 0] - [lindex $gx $k]) < 0.1 && [lsearch $sides [lindex $pd 1]] < 0} {
-                    lappend sides [lindex $pd 1]
-                }
-            }
-            if {[llength $sides] == 0} { error "$cell: finger $k has no gate contact" }
-            lappend fside $sides
-        }
-        set x [expr {[lindex $colx end] + $gap}]
-    }
-    set xmin [expr {[lindex $colx 0] - 0.3}]
-    set xmax [expr {[lindex $colx end] + 0.3}]
-
-    set bars {}
-    # sources and drains: a via from each column's metal-1 to its net's bar
-    foreach cx $colx cn $coln {
-        if {![dict exists $rows $cn]} { error "$name: no bar for net $cn" }
-        via1v $cx [expr {$yc + [dict get $rows $cn]}]
-    }
-    dict for {net dy} $rows {
-        set x1 $xmin; set x2 $xmax
-        if {[dict exists $ext $net]} {
-            set x1 [expr {min($x1, [lindex [dict get $ext $net] 0])}]
-            set x2 [expr {max($x2, [lindex [dict get $ext $net] 1])}]
-        }
-        rect m2 $x1 [expr {$yc + $dy - 0.25}] $x2 [expr {$yc + $dy + 0.25}]
-        dict lappend bars $net [list [expr {$yc + $dy}] $x1 $x2]
-    }
-    # gates: a metal-1 stub from each gate contact to its net's bar
-    set pad [expr {$wf / 2.0 + 0.25}]
-    foreach side {1 -1} nets [list $top $bot] {
-        set i 0
-        foreach net $nets {
-            set y [expr {$yc + $side * ($wf / 2.0 + 0.825 + $i * 0.75)}]
-            set x1 $xmin; set x2 $xmax
-            if {[dict exists $ext $net]} {
-                set x1 [expr {min($x1, [lindex [dict get $ext $net] 0])}]
-                set x2 [expr {max($x2, [lindex [dict get $ext $net] 1])}]
-            }
-            rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-            dict lappend bars $net [list $y $x1 $x2]
-            foreach x $fx n $fnet sd $fside {
-                if {$n ne $net || [lsearch $sd $side] < 0} continue
-                rect m1 [expr {$x - 0.115}] [expr {$yc + $side * $pad}] [expr {$x + 0.115}] $y
-                via1v $x $y
-            }
-            incr i
-        }
-    }
-    foreach n $fnet sd $fside {
-        foreach side $sd {
-            set nets [expr {$side > 0 ? $top : $bot}]
-            if {[lsearch $nets $n] < 0} { error "$name: no gate bar for $n" }
-        }
-    }
-    return [list $bars $xmin $xmax]
-}
-# a vertical metal-3 riser at x from y1 to y2, with a via2 onto every listed bar
-proc riser {x y1 y2 args} {
-    rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-    foreach y $args { via v2 $x $y }
-}
-# the y of a net's bars in a row's result
-# carry a row's bars of one net on to a riser at x beyond the row's end
-proc extend {row net x} {
-    foreach b [dict get [lindex $row 0] $net] {
-        lassign $b y x1 x2
-        rect m2 [expr {$x2 - 0.3}] [expr {$y - 0.2}] $x [expr {$y + 0.2}]
-    }
-}
-proc bary {row net} { set r {}; foreach b [dict get [lindex $row 0] $net] { lappend r [lindex $b 0] }; return $r }
-
-# ---- the top cell ----
-load tia_core -silent
-box values 0 0 0 0
+# ---- the shared drawing procedures (layout/lib.tcl); the cell's folder ----
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+begin_cell tia_core
 
 # riser x positions (um)
 set X_IRB1 -0.8
@@ -445,16 +207,8 @@ set order {}
 for {set i 0} {$i < $RD_SEG} {incr i} {
     if {$i % 2 == 0} { lappend order A B } else { lappend order B A }
 }
-# a dummy bar is plain poly tied to its nearest rail at its middle (a poly
-# contact, metal 1 to the rail's via): a floating dummy would be a net of its
-# own, coupled to the dp and dn bars beside it
-proc polytie {x y yrail} {
-    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    via mcon $x $y
-    rect m1 [expr {$x - 0.15}] [expr {min($y, $yrail)}] [expr {$x + 0.15}] [expr {max($y, $yrail)}]
-    via v1 $x $yrail
-}
+# a dummy bar is plain poly tied to its nearest rail at its middle (polytie):
+# a floating dummy would be a net of its own, coupled to the dp and dn bars beside it
 set y [expr {$Y_VSS - 4.0}]
 rect poly [expr {$xrd - $hl}] [expr {$y - $RD_W / 2.0}] [expr {$xrd + $hl}] [expr {$y + $RD_W / 2.0}]
 polytie $xrd [expr {$y + $RD_W / 2.0 - 0.4}] $Y_VSS   ;# the top dummy to vss
@@ -527,19 +281,15 @@ set Y_BOT [expr {$Y_VDD - 1.5}]
 # 15 um of a tap), and one guard ring around everything, both on vss ----
 set x1 [expr {$X_GR_L + 1.0}]; set x2 [expr {$X_GR_R - 1.0}]
 # the strip stops short of Rs' poly on either side
-foreach {a b} [list $x1 [expr {$xr - $RS_W / 2.0 - 0.7}] [expr {$xr + $RS_W / 2.0 + 0.7}] $x2] {
-    rect li  $a [expr {$Y_TAP - 0.085}] $b [expr {$Y_TAP + 0.085}]
-    rect psd $a [expr {$Y_TAP - 0.085}] $b [expr {$Y_TAP + 0.085}]
-    rect psc [expr {$a + 0.3}] [expr {$Y_TAP - 0.085}] [expr {$b - 0.3}] [expr {$Y_TAP + 0.085}]
-}
+tap_strip $x1 [expr {$xr - $RS_W / 2.0 - 0.7}] $Y_TAP
+tap_strip [expr {$xr + $RS_W / 2.0 + 0.7}] $x2 $Y_TAP
 foreach x [list [expr {$x1 + 1.0}] [expr {($X_IN + $X_IRB2) / 2.0}] $X_VSS2 [expr {$x2 - 1.0}]] {
     via mcon $x $Y_TAP
     rect m1 [expr {$x - 0.15}] $Y_TAP [expr {$x + 0.15}] $Y_VSS
     via v1 $x $Y_VSS
 }
 set Y_TOP [expr {$ycap + $CC_L / 2.0 + 1.5}]
-box values [g $X_GR_L]um [g $Y_BOT]um [g $X_GR_R]um [g $Y_TOP]um
-sky130::guard_ring_draw psc psd
+guard_ring $X_GR_L $Y_BOT $X_GR_R $Y_TOP
 foreach x [list $X_GR_L $X_GR_R] {
     via mcon $x $Y_VSS
     via v1 $x $Y_VSS
@@ -561,8 +311,5 @@ pin g1    m3 $X_G1 $ymid
 pin g2    m3 $X_G2 $ymid
 pin x     m2 [expr {$x23_end + 0.8}] 0
 
-select top cell
-save tia_core
-gds write tia_core.gds
-puts "tia_core: [box width] x [box height] (internal units), written to $outdir"
+end_cell
 quit -noprompt
