@@ -12,6 +12,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 iavg=30u
 .param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0
+.param tpd=0 tpdt=1 acdd=0
 .include $ROOT/benchlib/frontend.spice
 Ipd 0 pd dc {iavg} ac 1
 .control

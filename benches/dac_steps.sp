@@ -19,7 +19,7 @@ Vla vdd_la 0 {vdd}
 Iref vdd iref 20u
 Xpd pd in photodiode
 Ipd 0 pd dc 0
-Xdut in outp outn iref m0 m1 m2 m3 m4 s vdd 0 rx_frontend
+Xdut in outp outn iref m0 m1 m2 m3 m4 s 0 vdd 0 rx_frontend
 Xla outp outn vdd_la 0 la_input
 * bit k of the code counter: high for 2^k codes, low for 2^k codes
 Vtm0 tm0 0 pulse(0 {vdd} {1*tc} {tr} {tr} {1*tc-tr} {2*tc})

@@ -1,6 +1,7 @@
 * dark: supply power, untrimmed output offset and headroom of rx_frontend
 * Figures:
-*   power_mw   supply power of the macro (vdd only; the LA has its own supply)
+*   power_mw   supply power of the macro (vdd and the 20 uA reference that it
+*              sinks; the LA has its own supply)
 *              in the dark: at trim code 0 averaged over the second
 *              microsecond of a 2 us transient, then at both full-scale codes
 *              (magnitude 31, s = 1 and s = 0) over the last 100 ns of a
@@ -22,11 +23,12 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 iavg=0
 .param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0
+.param tpd=0 tpdt=1 acdd=0
 .include $ROOT/benchlib/frontend.spice
 Ipd 0 pd dc {iavg}
 .control
 set num_threads=1
-save vdd outp outn in xdut.dp xdut.dn xdut.xcore.x xdut.ib1 xdut.ib2 xdut.irb1 xdut.irb2 i(Vdd)
+save vdd outp outn in xdut.dp xdut.dn xdut.xcore.x xdut.ib1 xdut.ib2 xdut.irb1 xdut.irb2 i(Vdd) i(Vref)
 * k = 0 dark, code 0 (2 us); k = 1 dark, s = 1, magnitude 31; k = 2 dark,
 * s = 0, magnitude 31; k = 3 300 uA, s = 0, magnitude 31; k = 4 300 uA,
 * s = 1, magnitude 31; k = 5 300 uA, code 0 (300 ns each after the first)
@@ -71,8 +73,9 @@ while k < 6
   end
   if k < 3
     meas tran idd avg i(Vdd) from=$&tpw to=$&tend
+    meas tran iref avg i(Vref) from=$&tpw to=$&tend
     meas tran vsup avg v(vdd) from=$&tpw to=$&tend
-    let p_mw = -idd * vsup * 1e3
+    let p_mw = -(idd + iref) * vsup * 1e3
     echo "power_mw = $&p_mw"
   end
   if k = 0

@@ -10,6 +10,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 iavg=30u er=5
 .param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0
+.param tpd=0 tpdt=1 acdd=0
 .include $ROOT/benchlib/frontend.spice
 .include $ROOT/tests/cases/prbs7_pwl.spice
 Bpd 0 pd i = 2*iavg/(er+1) * (1 + (er-1)*v(pat))

@@ -16,8 +16,11 @@ C {devices/iopin.sym} 520 -420 0 0 {name=p5 lab=irb2}
 C {devices/iopin.sym} 650 -420 0 0 {name=p6 lab=vcas}
 C {devices/iopin.sym} 780 -420 0 0 {name=p7 lab=vbn_buf}
 C {devices/iopin.sym} 910 -420 0 0 {name=p8 lab=vbn_dac}
-C {devices/iopin.sym} 1040 -420 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} 1170 -420 0 0 {name=p10 lab=vss}
+C {devices/iopin.sym} 1040 -420 0 0 {name=p11 lab=pd}
+C {devices/iopin.sym} 1170 -420 0 0 {name=p12 lab=hold}
+C {devices/iopin.sym} 1300 -420 0 0 {name=p13 lab=hold_b}
+C {devices/iopin.sym} 1430 -420 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} 1560 -420 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MN0
 W=16
 L=1
@@ -196,8 +199,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 120 430 2 0 {name=l31 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l32 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 120 370 2 0 {name=l33 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 120 400 2 0 {name=l34 sig_type=std_logic lab=vdd}
-T {MPc1 192/0.25 nf=48: cascode, holds ib1 to ib2 within 0.3 pct over 0.36 V of pin difference; its drain loads the input through M0: at 576/0.5 it cost 100 MHz of f_hi (sign-off ac, ss_hot, 300 uA, full-scale code, schematic), so it is a third of the width at half the L; Vsd left at ss_hot, 300 uA: 0.37 V} 80 450 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 120 400 2 0 {name=l34 sig_type=std_logic lab=x1}
+T {MPc1 192/0.25 nf=48: cascode, holds ib1 to ib2 within 0.3 pct over 0.36 V of pin difference; its drain loads the input through M0: at 576/0.5 it cost 100 MHz of f_hi (sign-off ac, ss_hot, 300 uA, full-scale code, schematic), so it is a third of the width at half the L; Vsd left at ss_hot, 300 uA: 0.37 V; in an n-well of its own tied to x1, so its drain junction (about 0.1 pF) couples vdd to ib1 no more: with the well on vdd, a supply ripple at 1 GHz reached the input through M0 at -8 dB (psrr, tt, schematic)} 80 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 400 0 0 {name=MP2
 W=576
 L=0.5
@@ -234,8 +237,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1160 430 2 0 {name=l39 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 1120 400 0 0 {name=l40 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 1160 370 2 0 {name=l41 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1160 400 2 0 {name=l42 sig_type=std_logic lab=vdd}
-T {MPc2 192/0.25 nf=48: cascode, same as MPc1} 1120 450 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1160 400 2 0 {name=l42 sig_type=std_logic lab=x2}
+T {MPc2 192/0.25 nf=48: cascode, same as MPc1, in its own n-well on x2} 1120 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 400 0 0 {name=MPb
 W=64
 L=0.5
@@ -356,7 +359,7 @@ L=368
 model=res_generic_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 620 970 2 0 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 970 2 0 {name=l67 sig_type=std_logic lab=vcf}
 C {devices/lab_pin.sym} 620 1030 2 0 {name=l68 sig_type=std_logic lab=vcas}
 T {Rc 0.5/368 poly, about 40 kohm from vdd into the diode stack: the stack current, so vcas, rises with vdd as the offset-zeroing vcas does (about 0.3 V/V); res corner high lowers it as the slow corner needs} 600 1050 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1000 0 0 {name=Cc model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
@@ -594,3 +597,449 @@ C {devices/lab_pin.sym} 2180 400 0 0 {name=lf6 sig_type=std_logic lab=vbpf}
 C {devices/lab_pin.sym} 2220 370 2 0 {name=lf7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 400 2 0 {name=lf8 sig_type=std_logic lab=vdd}
 T {MCf 24/16 nf=6: MOS capacitor to vdd, gate on vbpf, about 3 pF; with the MP1, MP2 gates its kT/C noise at the feeds' gates is about 25 uV} 2180 450 0 0 0.15 0.15 {}
+T {Power-down (pd high = off): every gate line goes to its off rail and iref is sunk to vss, so every current of the macro stops; hold (pd, or Ch below the sensing inverter's threshold) keeps RB1 and RB2 shorted in tia_core while the bias comes up after pd falls} 3000 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=MIpdP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -230 2 0 {name=l_MIpdP_a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2980 -200 0 0 {name=l_MIpdP_g sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 3020 -170 2 0 {name=l_MIpdP_b sig_type=std_logic lab=pd_b}
+C {devices/lab_pin.sym} 3020 -200 2 0 {name=l_MIpdP_w sig_type=std_logic lab=vdd}
+T {MIpdP 1/0.15: pull-up of the pd inverter (pd_b drives the PMOS pull-ups); static} 2980 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 -200 0 0 {name=MIpdN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3540 -230 2 0 {name=l_MIpdN_a sig_type=std_logic lab=pd_b}
+C {devices/lab_pin.sym} 3500 -200 0 0 {name=l_MIpdN_g sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 3540 -170 2 0 {name=l_MIpdN_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3540 -200 2 0 {name=l_MIpdN_w sig_type=std_logic lab=vss}
+T {MIpdN 0.5/0.15: pull-down of the pd inverter; static} 3500 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4040 -200 0 0 {name=MSiref
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4060 -230 2 0 {name=l_MSiref_a sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 4020 -200 0 0 {name=l_MSiref_g sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 4060 -170 2 0 {name=l_MSiref_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4060 -200 2 0 {name=l_MSiref_w sig_type=std_logic lab=vss}
+T {MSiref 2/0.15: in pd sinks the 20 uA reference to vss (about 20 mV), so MN0 and every mirror of iref are off and the pin stays in compliance} 4020 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4560 -200 0 0 {name=MSib1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4580 -230 2 0 {name=l_MSib1_a sig_type=std_logic lab=ib1}
+C {devices/lab_pin.sym} 4540 -200 0 0 {name=l_MSib1_g sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 4580 -170 2 0 {name=l_MSib1_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4580 -200 2 0 {name=l_MSib1_w sig_type=std_logic lab=vss}
+T {MSib1 1/0.15: in pd pulls the feed ib1 (g0) to vss, so the feed's leakage is not mirrored into M1} 4540 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5080 -200 0 0 {name=MSib2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5100 -230 2 0 {name=l_MSib2_a sig_type=std_logic lab=ib2}
+C {devices/lab_pin.sym} 5060 -200 0 0 {name=l_MSib2_g sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 5100 -170 2 0 {name=l_MSib2_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5100 -200 2 0 {name=l_MSib2_w sig_type=std_logic lab=vss}
+T {MSib2 1/0.15: in pd pulls the feed ib2 (g3) to vss, so M2 and M3 are off} 5060 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 -200 0 0 {name=MSvcas
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5620 -230 2 0 {name=l_MSvcas_a sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 5580 -200 0 0 {name=l_MSvcas_g sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 5620 -170 2 0 {name=l_MSvcas_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5620 -200 2 0 {name=l_MSvcas_w sig_type=std_logic lab=vss}
+T {MSvcas 0.42/0.15: in pd pulls the cascode gate to vss once MPcs has opened the divider} 5580 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 100 0 0 {name=MSbuf
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 70 2 0 {name=l_MSbuf_a sig_type=std_logic lab=vbn_buf}
+C {devices/lab_pin.sym} 2980 100 0 0 {name=l_MSbuf_g sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 3020 130 2 0 {name=l_MSbuf_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 100 2 0 {name=l_MSbuf_w sig_type=std_logic lab=vss}
+T {MSbuf 0.42/0.15: in pd pulls the follower tails' gate line to vss} 2980 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 100 0 0 {name=MSdac
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3540 70 2 0 {name=l_MSdac_a sig_type=std_logic lab=vbn_dac}
+C {devices/lab_pin.sym} 3500 100 0 0 {name=l_MSdac_g sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 3540 130 2 0 {name=l_MSdac_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3540 100 2 0 {name=l_MSdac_w sig_type=std_logic lab=vss}
+T {MSdac 0.42/0.15: in pd pulls the trim units' gate line to vss} 3500 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4040 100 0 0 {name=MSnsub
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4060 70 2 0 {name=l_MSnsub_a sig_type=std_logic lab=nsub}
+C {devices/lab_pin.sym} 4020 100 0 0 {name=l_MSnsub_g sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 4060 130 2 0 {name=l_MSnsub_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4060 100 2 0 {name=l_MSnsub_w sig_type=std_logic lab=vss}
+T {MSnsub 0.42/0.15: in pd pulls the gate of the RB1 replica's nA sink to vss} 4020 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4560 100 0 0 {name=MSga
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4580 70 2 0 {name=l_MSga_a sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 4540 100 0 0 {name=l_MSga_g sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 4580 130 2 0 {name=l_MSga_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4580 100 2 0 {name=l_MSga_w sig_type=std_logic lab=vss}
+T {MSga 0.42/0.15: in pd pulls the reference loop's ga to vss, so the loop restarts from zero and the wake bench sees its start-up} 4540 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5080 100 0 0 {name=MPSvbp
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5100 70 2 0 {name=l_MPSvbp_a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5060 100 0 0 {name=l_MPSvbp_g sig_type=std_logic lab=pd_b}
+C {devices/lab_pin.sym} 5100 130 2 0 {name=l_MPSvbp_b sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 5100 100 2 0 {name=l_MPSvbp_w sig_type=std_logic lab=vdd}
+T {MPSvbp 1/0.15: in pd pulls the PMOS gate line vbp (and vpc through Rcb) to vdd} 5060 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 400 0 0 {name=MPSvp1u
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 370 2 0 {name=l_MPSvp1u_a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2980 400 0 0 {name=l_MPSvp1u_g sig_type=std_logic lab=pd_b}
+C {devices/lab_pin.sym} 3020 430 2 0 {name=l_MPSvp1u_b sig_type=std_logic lab=vp1u}
+C {devices/lab_pin.sym} 3020 400 2 0 {name=l_MPSvp1u_w sig_type=std_logic lab=vdd}
+T {MPSvp1u 0.42/0.15: in pd pulls the nA branch's PMOS gate line (RB2 replica source, hold charger) to vdd} 2980 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3520 400 0 0 {name=MPSpdd
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3540 370 2 0 {name=l_MPSpdd_a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3500 400 0 0 {name=l_MPSpdd_g sig_type=std_logic lab=pd_b}
+C {devices/lab_pin.sym} 3540 430 2 0 {name=l_MPSpdd_b sig_type=std_logic lab=pdd}
+C {devices/lab_pin.sym} 3540 400 2 0 {name=l_MPSpdd_w sig_type=std_logic lab=vdd}
+T {MPSpdd 0.42/0.15: in pd pulls the reference loop's PMOS mirror gate to vdd} 3500 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4040 400 0 0 {name=MPcs
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4060 370 2 0 {name=l_MPcs_a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4020 400 0 0 {name=l_MPcs_g sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 4060 430 2 0 {name=l_MPcs_b sig_type=std_logic lab=vcf}
+C {devices/lab_pin.sym} 4060 400 2 0 {name=l_MPcs_w sig_type=std_logic lab=vdd}
+T {MPcs 4/0.15: series switch of the vcas divider, opens it in pd; on, it drops under 10 mV of the 35 kohm feed's 10 uA} 4020 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4560 400 0 0 {name=MPh
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4580 370 2 0 {name=l_MPh_a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4540 400 0 0 {name=l_MPh_g sig_type=std_logic lab=vp1u}
+C {devices/lab_pin.sym} 4580 430 2 0 {name=l_MPh_b sig_type=std_logic lab=tdel}
+C {devices/lab_pin.sym} 4580 400 2 0 {name=l_MPh_w sig_type=std_logic lab=vdd}
+T {MPh 2/2: one finger of MP1u (24/2 nf=12), about 0.1 uA of the reference into Ch once pd falls; long L keeps it a source up to tdel near 1 V} 4540 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5080 400 0 0 {name=MNhr
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5100 370 2 0 {name=l_MNhr_a sig_type=std_logic lab=tdel}
+C {devices/lab_pin.sym} 5060 400 0 0 {name=l_MNhr_g sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 5100 430 2 0 {name=l_MNhr_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5100 400 2 0 {name=l_MNhr_w sig_type=std_logic lab=vss}
+T {MNhr 0.42/0.15: discharges Ch while pd is high} 5060 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 400 0 0 {name=MPh1
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5620 370 2 0 {name=l_MPh1_a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5580 400 0 0 {name=l_MPh1_g sig_type=std_logic lab=tdel}
+C {devices/lab_pin.sym} 5620 430 2 0 {name=l_MPh1_b sig_type=std_logic lab=hold1}
+C {devices/lab_pin.sym} 5620 400 2 0 {name=l_MPh1_w sig_type=std_logic lab=vdd}
+T {MPh1 0.42/1: senses Ch; long L keeps the crowbar current of its slow ramp to a few uA} 5580 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 700 0 0 {name=MNh1
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 670 2 0 {name=l_MNh1_a sig_type=std_logic lab=hold1}
+C {devices/lab_pin.sym} 2980 700 0 0 {name=l_MNh1_g sig_type=std_logic lab=tdel}
+C {devices/lab_pin.sym} 3020 730 2 0 {name=l_MNh1_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 700 2 0 {name=l_MNh1_w sig_type=std_logic lab=vss}
+T {MNh1 0.42/1: senses Ch with MPh1; threshold about vdd/2} 2980 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3520 700 0 0 {name=MPh2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3540 670 2 0 {name=l_MPh2_a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3500 700 0 0 {name=l_MPh2_g sig_type=std_logic lab=hold1}
+C {devices/lab_pin.sym} 3540 730 2 0 {name=l_MPh2_b sig_type=std_logic lab=hold_b}
+C {devices/lab_pin.sym} 3540 700 2 0 {name=l_MPh2_w sig_type=std_logic lab=vdd}
+T {MPh2 1/0.15: squares the sensed edge into hold_b} 3500 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4040 700 0 0 {name=MNh2
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4060 670 2 0 {name=l_MNh2_a sig_type=std_logic lab=hold_b}
+C {devices/lab_pin.sym} 4020 700 0 0 {name=l_MNh2_g sig_type=std_logic lab=hold1}
+C {devices/lab_pin.sym} 4060 730 2 0 {name=l_MNh2_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4060 700 2 0 {name=l_MNh2_w sig_type=std_logic lab=vss}
+T {MNh2 0.5/0.15: with MPh2} 4020 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4560 700 0 0 {name=MPh3
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4580 670 2 0 {name=l_MPh3_a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4540 700 0 0 {name=l_MPh3_g sig_type=std_logic lab=hold_b}
+C {devices/lab_pin.sym} 4580 730 2 0 {name=l_MPh3_b sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 4580 700 2 0 {name=l_MPh3_w sig_type=std_logic lab=vdd}
+T {MPh3 1/0.15: drives hold (the RB switches' NMOS gates)} 4540 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5080 700 0 0 {name=MNh3
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5100 670 2 0 {name=l_MNh3_a sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 5060 700 0 0 {name=l_MNh3_g sig_type=std_logic lab=hold_b}
+C {devices/lab_pin.sym} 5100 730 2 0 {name=l_MNh3_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5100 700 2 0 {name=l_MNh3_w sig_type=std_logic lab=vss}
+T {MNh3 0.5/0.15: with MPh3} 5060 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 2200 0 0 {name=Ch model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 2170 0 1 {name=l_Ch_t sig_type=std_logic lab=tdel}
+C {devices/lab_pin.sym} 3000 2230 0 1 {name=l_Ch_b sig_type=std_logic lab=vss}
+T {Ch 17x17 MIM, about 0.6 pF: hold lasts C Vth / I, about 5 us at tt for 0.1 uA and a threshold near vdd/2 (3 to 10 us budgeted at every corner)} 3040 2190 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 2400 0 0 {name=MSRf
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 2370 2 0 {name=l_MSRf_a sig_type=std_logic lab=vbpf}
+C {devices/lab_pin.sym} 2980 2400 0 0 {name=l_MSRf_g sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 3020 2430 2 0 {name=l_MSRf_b sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 3020 2400 2 0 {name=l_MSRf_w sig_type=std_logic lab=vss}
+T {MSRf 1/0.15 lvt: shorts the feed filter Rf while hold is high (in pd it passes vbp's pull-up to vbpf; a PMOS pull-up of its own on vbpf leaked about 10 nA at ff_hot, 1 mV across Rf, which moved the feeds when hold fell), so ib1 and ib2 settle with vbp in well under 1 us instead of the filter's several time constants (at ss_hot vbpf was still moving 1 mV when hold fell, and RB1 took that step out over tens of us); lvt, since vbp sits 0.6 to 1.1 V up} 2980 2450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 2700 0 0 {name=Cvpc model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 2670 0 1 {name=l_Cvpc_t sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 3000 2730 0 1 {name=l_Cvpc_b sig_type=std_logic lab=vdd}
+T {Cvpc 31x31 MIM, about 2 pF: holds the cascode gate vpc to vdd at high frequency, so x1 and x2 follow the supply and MP1, MP2's drain junctions pass no ripple into the feeds (with the cascodes' own wells: 1 GHz supply rejection from -8 to -15 dB at tt, schematic)} 3040 2690 0 0 0.15 0.15 {}

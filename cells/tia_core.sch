@@ -12,8 +12,10 @@ C {devices/iopin.sym} 40 -640 0 0 {name=p5 lab=ib2}
 C {devices/iopin.sym} 40 -600 0 0 {name=p6 lab=irb1}
 C {devices/iopin.sym} 40 -560 0 0 {name=p7 lab=irb2}
 C {devices/iopin.sym} 40 -520 0 0 {name=p8 lab=vcas}
-C {devices/iopin.sym} 40 -480 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} 40 -440 0 0 {name=p10 lab=vss}
+C {devices/iopin.sym} 40 -480 0 0 {name=p11 lab=hold}
+C {devices/iopin.sym} 40 -440 0 0 {name=p12 lab=hold_b}
+C {devices/iopin.sym} 40 -400 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} 40 -360 0 0 {name=p10 lab=vss}
 T {tia_core: gm-boosted common-gate (M1) / cascoded common-source (M2) input core; floating-mirror bias through subthreshold MOS resistors RB1, RB2} 40 -880 0 0 0.15 0.15 {}
 T {Random dark offset shares below: each device's DC weight on v(outp,outn) (a 1 mV gate step) times its own Vt or R draw in the 30 fixed-seed samples of sign-off dark at ss_cold (schematic); sigma 18.7 mV at ss_cold, 17.5 mV at ss_hot (budget 20; row offset_sigma); on the extracted core 15.7 and 14.6 mV (signoff sim dark --samples 30). The core carries no estimated wire loads: it is drawn (layout/tia_core.tcl) and every bench simulates its extraction} 40 -860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -760 0 0 {name=M1
@@ -222,3 +224,61 @@ C {devices/lab_pin.sym} 1380 80 0 0 {name=l44 sig_type=std_logic lab=irb2}
 C {devices/lab_pin.sym} 1420 110 0 1 {name=l45 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 1420 80 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {MRB2R 3/0.5: replica diode of RB2, same size; its nA returns to ib2; irb2 stays 0.17 V or more below vdd} 1490 60 0 0 0.15 0.15 {}
+T {Hold switches: while hold is high (pd, and 3 to 10 us after pd falls) RB1 and RB2 are shorted, so g1 and g2 follow g0 and g3 as the bias comes up and Cc1, Cc2 need not charge through RB's nA} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MSR1N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 270 2 0 {name=l_MSR1N_a sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l_MSR1N_g sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 320 330 2 0 {name=l_MSR1N_b sig_type=std_logic lab=ib1}
+C {devices/lab_pin.sym} 320 300 2 0 {name=l_MSR1N_w sig_type=std_logic lab=vss}
+T {MSR1N 0.42/0.15: NMOS half of RB1's hold switch (g0 to g1); passes g0 near vss in pd and while the bias starts; minimum W for about 0.5 fC of charge at g1} 280 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 300 0 0 {name=MSR1P
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 270 2 0 {name=l_MSR1P_a sig_type=std_logic lab=ib1}
+C {devices/lab_pin.sym} 800 300 0 0 {name=l_MSR1P_g sig_type=std_logic lab=hold_b}
+C {devices/lab_pin.sym} 840 330 2 0 {name=l_MSR1P_b sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 840 300 2 0 {name=l_MSR1P_w sig_type=std_logic lab=ib1}
+T {MSR1P 0.42/0.15: PMOS half of RB1's hold switch, in RB1's own n-well on g0: it passes g0 at 1.13 to 1.25 V at the slow corners, where the NMOS alone is off (design review R8)} 800 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 300 0 0 {name=MSR2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 270 2 0 {name=l_MSR2_a sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 1320 300 0 0 {name=l_MSR2_g sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1360 330 2 0 {name=l_MSR2_b sig_type=std_logic lab=ib2}
+C {devices/lab_pin.sym} 1360 300 2 0 {name=l_MSR2_w sig_type=std_logic lab=vss}
+T {MSR2 1/0.15 lvt: RB2's hold switch (g3 to g2); g3 sits near 0.85 V at ss_cold, where a standard NMOS with 1.62 V on its gate is at threshold and left g2 0.11 V high after the input's rise kicked it through Cc1 (wake 38 us); lvt keeps it on; off capacitance about 1 fF at g2} 1320 350 0 0 0.15 0.15 {}

@@ -32,6 +32,7 @@ def deck_text(header, netlist, root=ROOT):
         f".include {netlist}",
         ".param iavg=0",
         ".param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0",
+        ".param tpd=0 tpdt=1 acdd=0",
         fixture,
         "Ipd 0 pd dc {iavg}",
         ".end",

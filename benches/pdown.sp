@@ -1,0 +1,40 @@
+* pdown: the macro's supply current in power-down, dark
+* pd held high from the start (the fixture's tpd = 1 with its fall beyond the
+* run), no light; each case is a 2 us transient, read as the average over its
+* second microsecond. Cases: trim code 0, then full scale (magnitude 31) with
+* s = 1 and with s = 0, since the trim pins stay set while a lane sleeps.
+*   idd_pd_ua   the macro's own supply current i(Vdd), uA (every case judged)
+*   iref_pd_ua  the current that the iref pin sinks from the bench's 20 uA
+*               reference, which has a supply of its own (Vref), uA
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 iavg=0
+.param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0
+.param tpd=1 tpdt=1 acdd=0
+.include $ROOT/benchlib/frontend.spice
+Ipd 0 pd dc {iavg}
+.control
+set num_threads=1
+save i(Vdd) i(Vref)
+foreach case 0 1 2
+  if $case = 1
+    alterparam tm0=1
+    alterparam tm1=1
+    alterparam tm2=1
+    alterparam tm3=1
+    alterparam tm4=1
+    alterparam ts=1
+  end
+  if $case = 2
+    alterparam ts=0
+  end
+  reset
+  tran 2n 2u
+  meas tran idd avg i(Vdd) from=1u to=2u
+  meas tran iref avg i(Vref) from=1u to=2u
+  let idd_ua = -idd * 1e6
+  let iref_ua = -iref * 1e6
+  echo "idd_pd_ua = $&idd_ua"
+  echo "iref_pd_ua = $&iref_ua"
+end
+.endc
+.end

@@ -1,0 +1,58 @@
+* wake: the lane's start-up after power-down
+* pd is high from the start and falls at tpdt = 2 us (1 ns edge, through
+* 1 kohm); no light, trim code 0. The reference is an operating point of the
+* same deck with pd low. The run is 40 us.
+*   wake_us  the time after pd falls at which v(outp,outn) has last been more
+*            than 2 mV, or the macro's supply current more than 1 %, from
+*            the reference, us; a run that has not settled by its end prints
+*            the whole 38 us after the fall (a bias loop that stays at zero
+*            current never settles)
+*   hold_us  the time after pd falls at which hold last falls through vdd/2
+*            (the RB switches open), us
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 iavg=0
+.param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0
+.param tpd=0 tpdt=2u acdd=0
+.include $ROOT/benchlib/frontend.spice
+Ipd 0 pd dc {iavg}
+.control
+set num_threads=1
+save outp outn vdd i(Vdd) xdut.hold
+* the reference: pd low throughout
+op
+let vod_ref = v(outp) - v(outn)
+let idd_ref = i(Vdd)
+if abs(idd_ref) < 1e-4
+  echo "wake: the reference operating point draws under 0.1 mA; no figure is printed"
+  quit 1
+end
+set vref = "$&vod_ref"
+set iref = "$&idd_ref"
+* the wake: pd high, falling at tpdt
+alterparam tpd=1
+reset
+tran 5n 40u
+let dv = abs(v(outp) - v(outn) - $vref)
+let di = abs(i(Vdd) - $iref) / abs($iref)
+let out = (dv gt 2m) + (di gt 0.01)
+let out = out gt 0.5
+meas tran out_end find out at=40u
+meas tran out_pd find out at=1.9u
+if out_pd < 0.5
+  echo "wake: the outputs and supply current sit at their operating point while pd is high; no figure is printed"
+  quit 1
+end
+if out_end > 0.5
+  let wake_us = 38
+else
+  meas tran tset when out=0.5 fall=last
+  let wake_us = (tset - 2u) * 1e6
+end
+meas tran vsup find v(vdd) at=40u
+let hmid = vsup / 2
+meas tran thold when v(xdut.hold)=$&hmid fall=last
+let hold_us = (thold - 2u) * 1e6
+echo "wake_us = $&wake_us"
+echo "hold_us = $&hold_us"
+.endc
+.end
