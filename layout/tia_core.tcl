@@ -295,6 +295,82 @@ foreach x [list $X_GR_L $X_GR_R] {
     via v1 $x $Y_VSS
 }
 
+# ---- the hold switches: MSR1P and MSR1N across RB1 (g0 = ib1 to g1), left of
+# MRB1; MSR2 across RB2 (g3 = ib2 to g2), above the M2/M3 row ----
+# draw a one-finger switch at xc yc: its left column joins net a by a metal-2
+# line at yc + 1.3 (or yc - 1.3, ydir -1), its right column net b at yc, its
+# gate (pad on side gside) a metal-2 pad at yc + gside (wf/2 + 1.0); the lines
+# run right to x (risers), each given as {net x}
+proc holdsw {name model wf xc yc gside ax bx} {
+    set cell [device $name sky130_fd_pr__$model [list w $wf l 0.15 nf 1 m 1 guard 0]]
+    place $cell $xc $yc
+    # columns out sideways on metal 1
+    rect m1 [expr {$xc - 1.05}] [expr {$yc - 0.15}] [expr {$xc - 0.105}] [expr {$yc + 0.15}]
+    rect m1 [expr {$xc + 0.105}] [expr {$yc - 0.15}] [expr {$xc + 1.05}] [expr {$yc + 0.15}]
+    via1v [expr {$xc - 0.9}] $yc
+    via1v [expr {$xc + 0.9}] $yc
+    # left column: up (or down) to its line, then right to its riser
+    set ya [expr {$yc - $gside * 1.3}]
+    rect m2 [expr {$xc - 1.08}] [expr {min($yc, $ya) - 0.2}] [expr {$xc - 0.72}] [expr {max($yc, $ya) + 0.2}]
+    rect m2 [expr {$xc - 1.08}] [expr {$ya - 0.2}] [lindex $ax 1] [expr {$ya + 0.2}]
+    via v2 [lindex $ax 1] $ya
+    # right column: straight to its riser
+    rect m2 [expr {$xc + 0.72}] [expr {$yc - 0.2}] [lindex $bx 1] [expr {$yc + 0.2}]
+    via v2 [lindex $bx 1] $yc
+    # gate: a metal-1 stub from its pad to a via
+    set yp [expr {$yc + $gside * ($wf / 2.0 + 0.275)}]
+    set yg [expr {$yc + $gside * ($wf / 2.0 + 1.0)}]
+    rect m1 [expr {$xc - 0.145}] [expr {min($yp, $yg)}] [expr {$xc + 0.145}] [expr {max($yp, $yg)}]
+    via1v $xc $yg
+    # grow the unused pad on the other side to metal 1's least area
+    set yu1 [expr {$yc - $gside * ($wf / 2.0 + 0.16)}]
+    set yu2 [expr {$yc - $gside * ($wf / 2.0 + 0.56)}]
+    rect m1 [expr {$xc - 0.145}] $yu1 [expr {$xc + 0.145}] $yu2
+    return $yg
+}
+set X_RG1 -1.7; set X_RIB1 -2.5; set X_HOLD -3.3; set X_HOLDB -4.1
+set xsw -6.5
+# extend the g1 and ib1 lines of MRB1 to the switches' risers
+rect m2 $X_RG1 -1.05 [expr {$xm - $dxm}] -0.55
+via v2 $X_RG1 -0.8
+rect m2 $X_RIB1 -0.25 $ring_l 0.25
+via v2 $X_RIB1 0
+# MSR1P in an n-well joined to MRB1's (on ib1), gate hold_b
+set yg [holdsw msr1p pfet_01v8 0.42 $xsw 4.0 -1 [list g1 $X_RG1] [list ib1 $X_RIB1]]
+rect nwell [expr {$xsw - 0.75}] 2.0 [expr {$ring_l + 0.6}] 4.65
+rect m2 [expr {$xsw - 0.18}] [expr {$yg - 0.2}] $X_HOLDB [expr {$yg + 0.2}]
+via v2 $X_HOLDB $yg
+riser $X_HOLDB [expr {$yg - 0.3}] [expr {$yg + 1.0}]
+set ygp $yg
+# MSR1N, gate hold
+set yg [holdsw msr1n nfet_01v8 0.42 $xsw -3.5 -1 [list g1 $X_RG1] [list ib1 $X_RIB1]]
+rect m2 [expr {$xsw - 0.18}] [expr {$yg - 0.2}] $X_HOLD [expr {$yg + 0.2}]
+via v2 $X_HOLD $yg
+riser $X_RG1 -2.5 5.5
+riser $X_RIB1 -3.8 4.2
+# MSR2 (lvt) above the M2/M3 row, gate hold on the metal-2 line at its top;
+# its left column on ib2 (the riser carried up), its right column on g2
+set xs2w [expr {$X_IB2 + 2.0}]
+set ys2w 7.0
+rect m3 [expr {$X_IB2 - 0.2}] 0 [expr {$X_IB2 + 0.2}] [expr {$ys2w + 0.2}]
+set cell [device msr2 sky130_fd_pr__nfet_01v8_lvt [list w 1 l 0.15 nf 1 m 1 guard 0]]
+place $cell $xs2w $ys2w
+rect m1 [expr {$xs2w - 1.05}] [expr {$ys2w - 0.15}] [expr {$xs2w - 0.105}] [expr {$ys2w + 0.15}]
+rect m1 [expr {$xs2w + 0.105}] [expr {$ys2w - 0.15}] [expr {$xs2w + 1.05}] [expr {$ys2w + 0.15}]
+via1v [expr {$xs2w - 0.9}] $ys2w
+via1v [expr {$xs2w + 0.9}] $ys2w
+rect m2 $X_IB2 [expr {$ys2w - 0.2}] [expr {$xs2w - 0.72}] [expr {$ys2w + 0.2}]
+via v2 $X_IB2 $ys2w
+rect m2 [expr {$xs2w + 0.72}] 5.8 [expr {$xs2w + 1.08}] [expr {$ys2w + 0.2}]
+rect m2 $X_G2 5.8 [expr {$xs2w + 1.08}] 6.2
+via v2 $X_G2 6.0
+set yhold [expr {$ys2w + 1.5}]
+rect m1 [expr {$xs2w - 0.145}] [expr {$ys2w - 1.06}] [expr {$xs2w + 0.145}] [expr {$ys2w - 0.66}]
+rect m1 [expr {$xs2w - 0.145}] [expr {$ys2w + 0.775}] [expr {$xs2w + 0.145}] $yhold
+via1v $xs2w $yhold
+rect m2 $X_HOLD [expr {$yhold - 0.2}] [expr {$xs2w + 0.18}] [expr {$yhold + 0.2}]
+riser $X_HOLD -5.0 [expr {$yhold + 0.3}] $yhold
+
 # ---- labels: the ports in the schematic's order, and the inner nets probed by the benches ----
 set ymid [expr {($Y_CAP + 6.0) / 2.0}]
 pin in    m2 [expr {$X_IN - 3.0}] $yin 1
@@ -305,8 +381,10 @@ pin ib2   m3 $X_IB2 0 5
 pin irb1  m3 $X_IRB1 0 6
 pin irb2  m3 $X_IRB2 0 7
 pin vcas  m3 $X_VCAS 0 8
-pin vdd   m2 [expr {$xrd}] $Y_VDD 9
-pin vss   m2 [expr {$X_GR_L + 2.0}] $Y_VSS 10
+pin hold  m3 $X_HOLD 0 9
+pin hold_b m3 $X_HOLDB [expr {$ygp + 0.5}] 10
+pin vdd   m2 [expr {$xrd}] $Y_VDD 11
+pin vss   m2 [expr {$X_GR_L + 2.0}] $Y_VSS 12
 pin g1    m3 $X_G1 $ymid
 pin g2    m3 $X_G2 $ymid
 pin x     m2 [expr {$x23_end + 0.8}] 0
