@@ -50,15 +50,3 @@ C {devices/lab_pin.sym} 600 -200 0 0 {name=l6 sig_type=std_logic lab=vbn_buf}
 C {devices/lab_pin.sym} 640 -170 2 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 -200 2 0 {name=l8 sig_type=std_logic lab=vss}
 T {MT 80/0.5 nf=40: 10x the tree diode 8/0.5 nf=4 at 40 uA gives 0.4 mA at tt; 0.5 mA left the output under 0.3 V at ss 100 C with a full-scale trim code; Vdsat about 0.14 V} 600 -150 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1000 -200 0 0 {name=CW_out
-m=1
-value=8f}
-C {devices/lab_pin.sym} 1000 -230 0 1 {name=l9 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1000 -170 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {wire load (estimate): about 40 um of metal from the follower's source to the macro's output pin} 1040 -210 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1000 -20 0 0 {name=CW_in
-m=1
-value=3f}
-C {devices/lab_pin.sym} 1000 -50 0 1 {name=l11 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 1000 10 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {wire load (estimate): the gate strap inside the cell (the line from the core is counted at the top level)} 1040 -30 0 0 0.15 0.15 {}

@@ -205,7 +205,7 @@ proc mos_row {name model pieces L wf src x0 yc rows top bot ext} {
             sky130_fd_pr__$model [list w $wf l $L nf $nf m 1 guard 0]]
         # find the columns and fingers where the generator drew them
         set cx [xcentres $cell {ndiffc pdiffc}]
-        set gx [xcentres $cell {nmos pmos}]
+        set gx [xcentres $cell {nmos pmos nmoslvt pmoslvt}]
         set pads [gatepads $cell]
         if {[llength $cx] != $nf + 1 || [llength $gx] != $nf} { error "$cell: [llength $cx] columns, [llength $gx] gates" }
         set off [expr {$x - [lindex $cx 0]}]
