@@ -1,7 +1,7 @@
-* dac_mono: the trim DAC's steps into the core's loads, all 64 codes
-* trim_dac alone. Each load node (dp, dn) is fed from vdd by a poly resistor
-* like the core's RD (res_generic_po 4/63.9, about 780 ohm) and pulled to
-* ground by 0.6 mA, the core's drain current; vbn_dac comes from a
+* dac_mono: trim DAC monotonicity
+* trim_dac alone, all 64 codes. Each load node (dp, dn) is fed from vdd by a
+* poly resistor like the core's RD (res_generic_po 4/63.9, about 780 ohm) and
+* pulled to ground by 0.6 mA, the core's drain current; vbn_dac comes from a
 * diode-connected nfet_01v8 4/1 (like bias_tree's MNd) fed by 10 uA from vdd,
 * the stand-in for bias_tree's reference. The trim pins step through all 64
 * codes, each held 200 ns (s = 0 with magnitude 0 to 31, then s = 1 with
@@ -17,16 +17,16 @@
 .param vdd=1.8 tc=200n tr=1n
 Vdd vdd 0 {vdd}
 Xdac dp dn m0 m1 m2 m3 m4 s vbn_dac vdd 0 trim_dac
-* the core's loads
+* load each node like the core: RD from vdd, the drain current to ground
 XRp dp vdd sky130_fd_pr__res_generic_po W=4 L=63.9 m=1
 XRn dn vdd sky130_fd_pr__res_generic_po W=4 L=63.9 m=1
 Ip dp 0 0.6m
 In dn 0 0.6m
-* the units' reference: a 4/1 diode on 10 uA
+* bias the units from a 4/1 diode on 10 uA
 Iref vdd vbn_dac 10u
 XMNd vbn_dac vbn_dac 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-* bit k of the code counter: high for 2^k codes, low for 2^k codes
+* count the codes: bit k high for 2^k codes, low for 2^k codes
 Vtm0 tm0 0 pulse(0 {vdd} {1*tc} {tr} {tr} {1*tc-tr} {2*tc})
 Vtm1 tm1 0 pulse(0 {vdd} {2*tc} {tr} {tr} {2*tc-tr} {4*tc})
 Vtm2 tm2 0 pulse(0 {vdd} {4*tc} {tr} {tr} {4*tc-tr} {8*tc})
@@ -42,10 +42,12 @@ Rts  tsg s  1k
 .control
 set num_threads=1
 save dp dn
+* sweep the 64 codes, 200 ns each (the readings below assume it)
 tran 1n 12.8u
+* read v(dp,dn) 10 ns before each code ends
 let vd = v(dp) - v(dn)
-* every reading starts at 1e6 V; a failed reading leaves it there, since
-* tmp is removed before each measure (a failed meas would keep its old value)
+* start every reading at 1e6 V: a failed reading stays there, since tmp is
+* removed before each measure (a failed meas would keep its old value)
 let rd = vector(64) * 0 + 1e6
 let k = 0
 while k < 64
@@ -55,15 +57,16 @@ while k < 64
   let rd[k] = tmp
   let k = k + 1
 end
+* fail the run on a failed reading
 let worst = vecmax(abs(rd))
 if worst > 10
   echo "dac_mono: a reading failed; no figure is printed"
   quit 1
 end
-* rd[m] = u(m), rd[32 + m] = d(m)
+* take each sign's range: rd[m] = u(m), rd[32 + m] = d(m)
 let rpos = (rd[31] - rd[0]) * 1e3
 let rneg = (rd[32] - rd[63]) * 1e3
-* the 62 steps of the monotonic sweep d(31) .. d(1), u(0) .. u(31)
+* list the 62 steps of the sweep d(31) .. d(1), u(0) .. u(31)
 let stp = vector(62)
 let j = 0
 while j < 31
@@ -71,6 +74,7 @@ while j < 31
   let stp[31 + j] = (rd[j + 1] - rd[j]) * 1e3
   let j = j + 1
 end
+* print the figures
 let smin = vecmin(stp)
 let smax = vecmax(stp)
 echo "step_min_mv = $&smin"

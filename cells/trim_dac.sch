@@ -1085,35 +1085,3 @@ C {devices/lab_pin.sym} 420 830 0 1 {name=l301 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l302 sig_type=std_logic lab=vbn_dac}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l303 sig_type=std_logic lab=vss}
 T {MCD 30/8 nf=6: MOS capacitor, about 2 pF of inverted gate on the units' gate line. The 31 units copy the vbn_dac diode's noise onto one load node at a full-scale code; with the line at about 0.1 pF that noise reached 1 GHz (0.81 uArms input-referred against 0.66 at code 0, ff_hot, schematic). 2 pF puts the diode's gm/C corner near 10 MHz: 0.77 uArms (scratch .noise at ff_hot, 30 uA, s = 1, schematic). Line settling 20 ns, inside a trim step} 510 780 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3800 -460 0 0 {name=CW_dp
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3800 -490 0 1 {name=l221 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 3800 -430 0 1 {name=l222 sig_type=std_logic lab=vss}
-T {wire load (estimate)} 3840 -470 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3800 -340 0 0 {name=CW_dn
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3800 -370 0 1 {name=l223 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 3800 -310 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {wire load (estimate)} 3840 -350 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3800 -220 0 0 {name=CW_sh
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3800 -250 0 1 {name=l225 sig_type=std_logic lab=sh}
-C {devices/lab_pin.sym} 3800 -190 0 1 {name=l226 sig_type=std_logic lab=vss}
-T {wire load (estimate)} 3840 -230 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3800 -100 0 0 {name=CW_vbn_dac
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3800 -130 0 1 {name=l227 sig_type=std_logic lab=vbn_dac}
-C {devices/lab_pin.sym} 3800 -70 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {wire load (estimate)} 3840 -110 0 0 0.15 0.15 {}

@@ -1,17 +1,4 @@
-# tia_core: the input core's layout, drawn with the kit's device generators
-# (sky130::*_draw) and wired by this script. `make layout` runs it as
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_core.tcl
-# from the project's root and writes build/layout/tia_core.gds (and the .mag cells).
-#
-# Floor plan (x to the right, y up; um):
-#   device row at y = 0:  MRB1 (own n-well) | Rs | M1/M0 array | MRB2 | M2/M3 array | Mc2
-#   above it:             Cc2 (g1 / vss)  |  Cc1 (g2 over in)
-#   below it:             a substrate tap strip, the vss rail, then RD1/RD2
-#                         interdigitated with dummy bars, the vdd rail
-#   around it all:        one substrate guard ring tied to vss
-# Nets that must stay short and light: in (Rs, the M1/M0 sources, Cc1's bottom
-# plate), g2 (Cc1's top plate straight down to the M2 gates), x (one metal-2 bar
-# from the M2 drains to the Mc2 sources), dp and dn (one riser each to RD).
+# tia_core layout
 
 # ---- sizes: the schematic's (cells/tia_core.sch); a change is one edit here ----
 # Mirror devices: total W, fingers, L. A mirror's two devices share the finger
