@@ -1,28 +1,5 @@
 #!/usr/bin/env python3
-"""Vertical eye opening of a repeating NRZ pattern: the eye bench's measurement.
-
-The eye deck writes v(outp,outn) against time (ngspice `wrdata`: two columns,
-time and value) over three pattern periods plus a few bits. The first two
-periods settle; the third is measured. For each trial delay tau between the
-optical pattern and the output, every bit k of the third period is sampled at
-
-    t_k = t_start + (k + 1/2) UI + tau
-
-and the opening at that delay is the lowest sampled '1' minus the highest
-sampled '0':
-
-    eye(tau) = min{ v(t_k) : b_k = 1 } - max{ v(t_k) : b_k = 0 }
-
-The eye opening is the largest eye(tau) over tau in [0, max_delay_ui UI), in
-steps of UI/steps. More light raises v(outp,outn), so a '1' must sample high:
-an inverted output gives a negative (closed) eye. The result is printed as
-`eye_mv = ...` (mV, negative when closed) with the delay that gave it,
-`eye_delay_ps = ...`.
-
-Every input is checked: a missing, short or unparsable waveform, a pattern
-that isn't 0s and 1s, or a non-finite sample raises EyeError, and the command
-exits non-zero without printing a figure.
-"""
+"""Vertical eye opening."""
 import argparse
 import math
 import os
@@ -79,7 +56,12 @@ def read_wave(path):
 
 
 def eye_opening(t, v, bits, ui, t_start, max_delay_ui=4.0, steps=64):
-    """Best vertical opening (same unit as v) and the delay (s) that gives it."""
+    """Best vertical opening (same unit as v) and the delay (s) that gives it.
+
+    Bit k is sampled at t_k = t_start + (k + 1/2) ui + tau, and
+    eye(tau) = min{v(t_k) : b_k = 1} - max{v(t_k) : b_k = 0}, best over tau in
+    [0, max_delay_ui ui) in steps of ui/steps; an inverted output gives a
+    negative (closed) eye."""
     bits = np.asarray(bits)
     n = len(bits)
     delays = np.arange(int(round(max_delay_ui * steps))) * (ui / steps)
@@ -107,6 +89,7 @@ def main(argv=None):
     ap.add_argument("--settle", type=int, default=2, help="pattern periods left to settle")
     ap.add_argument("--max-delay-ui", type=float, default=4.0)
     a = ap.parse_args(argv)
+    # measure the period after `settle` periods; print nothing on an error
     wave = Path(a.wave)
     if not wave.is_absolute() and os.environ.get("SIGNOFF_DIR"):
         wave = Path(os.environ["SIGNOFF_DIR"]) / wave

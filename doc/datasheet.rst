@@ -208,7 +208,11 @@ average, each at trim code 0 and at full scale with either sign; ``dark`` in
 the dark at code 0 and both full-scale codes, and its headroom figures also at
 300 uA; the eyes at the photocurrent that the row names. "least" and
 "greatest" span all of those; "typical" is tt (a range where tt has several
-cases). The source column uses the words of the first section.
+cases). A row with a statistic (a sigma over samples) has one value for each
+corner; its least and greatest span those. The source column uses the words
+of the first section. ``make datasheet-table`` (``tools/ds_table.py``) writes
+the table from the runs' values, and fails on a row with no value and on a
+value that is not a finite number.
 
 .. include:: datasheet_table.rst
 
@@ -263,20 +267,24 @@ Typical curves
    PRBS7 eyes at tt, 1.25 Gb/s, extinction ratio 5: 30 uA (38.6 mV), 37.5 uA
    (50 uA peak-to-peak, 48.3 mV) and 300 uA (390.2 mV) average (extracted;
    ``make eye``, ``eye`` bench; the third pattern period of three, at the
-   best sampling phase).
+   best sampling phase). The opening is the lowest '1' less the highest '0',
+   each bit sampled at its middle plus a delay, at the best of 256 delays
+   over 4 UI (``benches/eye.py``); an inverted output reads negative. PRBS7
+   is x^7 + x^6 + 1 (ITU-T O.150) from all ones, 127 bits.
 
 .. figure:: eye_prbs15.png
    :width: 80 %
 
-   The model's PRBS15 eye (32767 bits) at 37.5 uA average, tt: 48.7 mV
-   (model; ``make model-plots``).
+   The model's PRBS15 eye (x^15 + x^14 + 1 from all ones, 32767 bits) at
+   37.5 uA average, tt: 48.7 mV (model; ``make model-plots``).
 
 .. figure:: offset_trim.png
    :width: 100 %
 
    Left: the dark offset of the 60 mismatch samples before and after trim.
-   Right: the trimmed offset against average photocurrent (extracted;
-   ``make trim-plots``, ``trim`` bench).
+   Right: the trimmed offset against average photocurrent. The grey band is
+   the +-5 mV limit in the dark (extracted; ``make trim-plots``, ``trim``
+   bench).
 
 .. figure:: tia_core_layout.png
    :width: 50 %
@@ -305,13 +313,24 @@ transistors):
 #. Load the sign that opposes it: ``s`` = 1 if the offset is positive or 0,
    else ``s`` = 0.
 #. For ``m4`` down to ``m0``: set the bit, load, read; keep the bit unless
-   the offset's sign has flipped against the untrimmed one.
+   the offset's sign has flipped against the untrimmed one (a reading of
+   exactly 0 is no flip).
 #. Compare \|offset\| at the result and at the magnitude one above it; keep
-   the smaller. At magnitude 31 there is nothing above: keep 31; the sign is
-   never changed by this step.
+   the smaller (a tie keeps the result). At magnitude 31 there is nothing
+   above: keep 31; the sign is never changed by this step.
 #. Load the result. The register holds it until the next reset or load.
 
-A search takes 6 to 8 readings. On the 60 samples it left at most 2.69 mV
+A search takes 6 to 8 readings (a setting already read is not read again).
+The ``trim`` bench (``python3 -m trim``) runs these steps at one corner and
+mismatch sample in one ngspice session and prints ``raw_mv`` (the signed
+offset at code 0), ``code`` (sign in bit 5), ``residual_mv`` (\|offset\| at
+that code), ``trimmed_30u_mv``, ``trimmed_100u_mv`` and ``trimmed_300u_mv``
+(the signed offset at that code with light; no row) and ``readings`` (the
+operating points read). It writes the same, with the dark
+``trimmed_0u_mv``, to ``trim.csv``, the session's deck to
+``trim_session.sp`` and every command with ngspice's answer to
+``trim_session.log``; it exits 1 on any failed simulation or reading.
+On the 60 samples it left at most 2.69 mV
 (limit 5 mV). With light the offset moves: trimmed in the dark, the 60
 samples read -1.6 to +3.5 mV at 30 uA, +0.8 to +6.2 mV at 100 uA and +8.0 to
 +15.7 mV at 300 uA average. The specification holds the trimmed offset in
@@ -339,7 +358,8 @@ Six flip-flops with an asynchronous active-low reset and a synchronous load.
 
 Behaviour: ``rst_n`` low clears all six bits at once, with no clock edge;
 with ``rst_n`` high, a rising ``clk`` with ``load`` = 1 takes ``code``, and
-with ``load`` = 0 keeps ``trim``.
+with ``load`` = 0 keeps ``trim``. Load the code once: the pins are static,
+and nothing in ``trim_reg`` switches during an analog measurement.
 
 Figures (rows ``logic_bench``, ``logic_reset``, ``flow_setup``,
 ``flow_hold``, ``flow_routed``):
@@ -349,7 +369,10 @@ Figures (rows ``logic_bench``, ``logic_reset``, ``flow_setup``,
   changes, reset asserted mid-run and released between edges, every output
   compared with its reset value: 0 failures.
 - The reset test (``tb/trim_reg_reset_tb.sv``), with ``code`` undriven and
-  ``load`` unknown during reset: no output X or Z after reset.
+  ``load`` unknown during reset and the clock running: every bit checked
+  right after ``rst_n`` falls, on every edge while it is held, right after
+  release and on the edges that follow with ``load`` low: no output X or Z
+  after reset.
 - The stock OpenROAD flow on sky130hd (``flow/``), 50 MHz, 5 % derate,
   timed after routing with the flow's parasitics at the slow (ss, 100 C,
   1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty: worst setup slack
@@ -358,21 +381,45 @@ Figures (rows ``logic_bench``, ``logic_reset``, ``flow_setup``,
   1.98 V, so the fast corner is 1.95 V at -40 C. The inputs are timed as
   arriving up to 4 ns after the clock edge.
 
+The ``logic`` bench (``tb/run_logic.sh [RTL files ...]``, by default
+``rtl/trim_reg.sv``; run by hand it works in ``build/logic``) runs both
+benches in Icarus and prints ``failures = N`` and ``reset_unknowns = N``. It
+exits non-zero when a bench does not compile or run, stops before its end or
+prints no single figure line.
+
 What the model shows, and what it cannot
 ----------------------------------------
 
 The model is Zt(s) = Z0 (s/wl)/(1 + s/wl) / ((1 + s/w_in)(1 + s/w_d)(1 +
 s/w_sf)), fitted at each corner to the ``core_ac`` and ``buffer_ac`` block
-runs, with the input-referred noise density of the corner's ``.noise``. It
-agrees with a fresh whole-circuit ac run within 0.034 dB at 10 MHz, and its
+runs, with the input-referred noise density of the corner's ``.noise``.
+Frequencies are in Hz: s = j 2 pi f, so s/wl = j f/f_l. It agrees with a fresh whole-circuit ac run within 0.034 dB at 10 MHz, and its
 f_hi is 3.5 to 4.1 % above the transistors'. Its sensitivity at BER 1e-12,
 0.9 A/W and extinction ratio 5, from its noise and its PRBS15 eye, is -20.49
 dBm at worst (ff_hot) against the -18 dBm stretch goal.
 
+The ``model`` bench (``python3 -m model``) runs four blocks on the
+transistors at its corner: ``core_ac`` (Z0's core part, f_l, f_in, f_d),
+``buffer_ac`` (one follower's gain at 10 MHz, which multiplies Z0, and
+f_sf), the whole circuit's ``.noise`` (the input-referred density) and the
+whole circuit's ac at 30 uA and code 0 (the comparison). It prints, each as
+``name = number``: ``zt_err_db`` (\|Zt\| of the model against the
+transistors' at 10 MHz), ``f_hi_mhz`` (the model's upper -3 dB frequency,
+relative to 10 MHz), ``f_hi_err_pct`` (its difference from the
+transistors'), ``in_rms_ua`` (input-referred noise over 10 kHz to 1 GHz),
+``eye_mv`` (the PRBS15 eye at 37.5 uA average, extinction ratio 5, so 62.5
+and 12.5 uA, 1.25 Gb/s, the PRBS7 bench's 80 ps edges) and ``sens_dbm``
+(raised by the ISI penalty 10 log10(Z0 x 50 uA / eye)); then, for the
+record, the fitted parameters, the transistors' own ``zt_tr_db`` and
+``f_hi_tr_mhz``, and ``wander_mv``. It writes ``zt_curves.txt``,
+``noise_density.txt`` and ``eye_traces.txt`` for ``make model-plots``, and
+exits non-zero with no figure when a run, a fit or a reading fails.
+
 The long run: the PRBS15 period is 26.2 us, so its lines start at 38 kHz,
 and its longest runs pass through the fitted low corner (3.2 to 6.9 kHz).
 The baseline wander that the high-pass gives closes the eye by 0.11 to 0.18
-mV out of 40 to 60 mV (``model.wander_mv``). The model is linear: it cannot
+mV out of 40 to 60 mV (``model.wander_mv``: the eye with f_l taken to 1 mHz
+less the eye with the fitted f_l). The model is linear: it cannot
 show the slow rectification at RB's terminals (a shift of their operating
 point by the signal's own swing, with a time constant of 1 us or more) or
 any other large-signal effect. No transistor run longer than the eye bench's

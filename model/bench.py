@@ -1,44 +1,4 @@
-"""The command bench `model`: the model at one corner, against the transistors.
-
-At the corner signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR),
-it runs four blocks on transistors (model/runner.py):
-  core_ac      the input core's v(dp,dn)/i_pd  -> Z0 (core part), f_l, f_in, f_d
-  buffer_ac    one follower's v(out)/v(in)     -> its gain at 10 MHz (into Z0), f_sf
-  noise        the whole circuit's .noise      -> input-referred density
-  frontend_ac  the whole circuit's ac (30 uA, trim code 0), the comparison
-and prints, each as "name = number":
-  zt_err_db     | |Zt model| - |Zt transistors| | at 10 MHz, dB
-  f_hi_mhz      the model's upper -3 dB frequency (relative to 10 MHz), MHz
-  f_hi_err_pct  its difference from the transistors' (frontend_ac), percent
-  in_rms_ua     the model's input-referred noise, 10 kHz to 1 GHz, uArms:
-                sqrt(integral of .noise's input density^2 |Zt model|^2) / |Zt model(10 MHz)|
-  eye_mv        the vertical eye of a 32767-bit PRBS15 (tests/cases/prbs15.txt)
-                through Zt(s): 37.5 uA average, extinction ratio 5 (62.5 and
-                12.5 uA, 50 uA peak-to-peak), 1.25 Gb/s, the PRBS7 bench's
-                80 ps 20-80 % edges; measured by benches/eye.py's eye_opening
-  sens_dbm      sensitivity at BER 1e-12 (Q 7.03), 0.9 A/W, extinction ratio 5,
-                from in_rms_ua, raised by the eye's ISI penalty:
-                10 log10(Z0 x 50 uA / model's PRBS15 opening)
-and, for the record, the fitted parameters, the transistors' own figures and
-wander_mv (below). zt_tr_db and f_hi_tr_mhz are the transistors' (frontend_ac);
-the other figures are the model's or compare the two.
-
-What the PRBS15 run shows about the low corner (Design review of the
-rx_frontend plan, lesser findings: the signal at RB's terminals rectifies
-slowly): the pattern is 26.2 us long, so its line spectrum starts at 38 kHz,
-and its longest runs (15 bits, 12 ns) and its slow-moving density pass through
-the model's single high-pass pole f_l. wander_mv is how much that high-pass
-closes the eye: the PRBS15 eye with f_l taken to 1 mHz, less the eye with the
-fitted f_l (f_l is one pole fitted over 10 kHz to 1 MHz; the core's own
-path to DC below 1 kHz is not in it, and the pattern has no line there).
-The model is linear: it cannot show rectification, a DC shift of
-RB's operating point by the signal's own swing with a time constant of 1 us
-or more, nor any other large-signal effect; only a long transistor run can.
-
-The bench writes its curves into $SIGNOFF_DIR for `make model-plots`:
-zt_curves.txt, noise_density.txt and eye_traces.txt. It exits non-zero, with
-no figure printed, when a block run, a fit or a reading fails.
-"""
+"""The command bench `model`."""
 import dataclasses
 import importlib.util
 import math
@@ -51,7 +11,7 @@ from model import runner, zt
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 800e-12            # 1.25 Gb/s
-IAVG = 37.5e-6          # average photocurrent of the PRBS15 run
+IAVG = 37.5e-6          # average photocurrent of the PRBS15 run: 62.5 and 12.5 uA at ER 5
 SAMPLES_PER_UI = 32     # 25 ps: the 133 ps (0-100 %) edge spans five samples
 
 
@@ -88,12 +48,14 @@ def prbs_eye(model, bits, iavg=IAVG, re=zt.EXTINCTION, ui=UI, spu=SAMPLES_PER_UI
     to (k + 1) UI); one period is computed exactly (model/zt.py's
     periodic_response) and repeated for the 4 UI of delay that the eye
     measurement searches."""
+    # build the optical pattern and its photocurrent
     n = len(bits)
     pts = np.array(prbs7.pwl_points(list(bits), ui=ui, edge=prbs7.EDGE))
     pattern = lambda t: np.interp(t, pts[:, 0], pts[:, 1])  # noqa: E731
     t, i = zt.photocurrent(pattern, n, ui, iavg, re, spu)
     dt = ui / spu
     v = zt.periodic_response(model, i, dt)
+    # repeat the period's start for the delays that the eye searches
     extra = 5 * spu
     t_ext = np.arange(n * spu + extra) * dt
     v_ext = np.concatenate([v, v[:extra]])
@@ -103,6 +65,7 @@ def prbs_eye(model, bits, iavg=IAVG, re=zt.EXTINCTION, ui=UI, spu=SAMPLES_PER_UI
 
 def write_curves(out, model, ftr, htr, f_n, s_n, bits, t, v, tau, opening):
     """The datasheet's curves, as small text files in `out`."""
+    # sample both |Zt| curves on one grid within the transistors' sweep
     f = np.logspace(2, 10, 321)
     f = f[(f >= ftr[0]) & (f <= ftr[-1])]
     mag_tr = np.interp(np.log10(f), np.log10(ftr), 20 * np.log10(np.abs(htr)))
@@ -110,7 +73,7 @@ def write_curves(out, model, ftr, htr, f_n, s_n, bits, t, v, tau, opening):
                fmt="%.6e", header="f_hz zt_model_dbohm zt_transistors_dbohm (model bench)")
     np.savetxt(out / "noise_density.txt", np.column_stack([f_n, s_n * 1e12]), fmt="%.6e",
                header="f_hz input_referred_pa_per_rthz (.noise, whole circuit, 30 uA, code 0)")
-    # every 16th bit's 2 UI trace, starting half a UI before its centre at the eye's delay
+    # write every 16th bit's 2 UI trace, starting half a UI before its centre at the eye's delay
     spu = SAMPLES_PER_UI
     dt = UI / spu
     rows = []
@@ -125,7 +88,9 @@ def write_curves(out, model, ftr, htr, f_n, s_n, bits, t, v, tau, opening):
 
 
 def main(argv=None):
+    """Print the figures as "name = number"; 1, with no figure, on a failure."""
     try:
+        # run the four blocks on the transistors
         corner = runner.Corner.from_env()
         bits = eye.read_bits(ROOT / "tests" / "cases" / "prbs15.txt")
         if len(bits) != 32767:
@@ -135,6 +100,7 @@ def main(argv=None):
         ftr, htr = runner.frontend_ac(corner)
         f_n, s_n = runner.frontend_noise(corner)
 
+        # fit the model and compare it with the whole circuit
         model, gain = fit_model(core, buf)
         zt_model_db = 20 * math.log10(abs(model(zt.F_REF)))
         zt_tr_db = 20 * math.log10(abs(zt.value_at(ftr, htr, zt.F_REF)))
@@ -143,9 +109,12 @@ def main(argv=None):
         f_hi_tr = zt.f_upper_3db(ftr, htr)
         in_rms = zt.input_noise_rms(f_n, s_n, model)
 
+
+        # run the PRBS15 eye, and again with f_l at 1 mHz for the wander
         i_pp = 2 * IAVG * (zt.EXTINCTION - 1) / (zt.EXTINCTION + 1)     # 50 uA
         opening, tau, t, v = prbs_eye(model, bits)
         flat, _, _, _ = prbs_eye(dataclasses.replace(model, f_l=1e-3), bits)
+        # raise the noise's sensitivity by the eye's ISI penalty
         penalty = zt.isi_penalty_db(model.z0, i_pp, opening)
         sens = zt.sensitivity_dbm(in_rms, penalty)
         write_curves(Path(corner.workdir), model, ftr, htr, f_n, s_n, bits, t, v, tau, opening)
@@ -160,7 +129,7 @@ def main(argv=None):
         ("in_rms_ua", in_rms * 1e6),
         ("eye_mv", opening * 1e3),
         ("sens_dbm", sens),
-        # the record: parameters and the transistors' own figures
+        # add, for the record, the parameters and the transistors' own figures
         ("zt_model_db", zt_model_db),
         ("zt_tr_db", zt_tr_db),
         ("f_hi_tr_mhz", f_hi_tr / 1e6),
@@ -173,6 +142,7 @@ def main(argv=None):
         ("f_sf_mhz", model.f_sf / 1e6),
         ("isi_penalty_db", penalty),
         ("eye_delay_ps", tau * 1e12),
+        # measure how much the fitted high-pass closes the eye
         ("wander_mv", (flat - opening) * 1e3),
     ]
     for name, value in figures:

@@ -1,22 +1,4 @@
-"""The model's block runs: decks written from the benches' circuits, ngspice
-run in the corner's folder, results read back.
-
-Each block run takes its circuit from the bench deck that defines it
-(benches/core_ac.sp, benches/buffer_ac.sp, benches/ac.sp, benches/noise.sp):
-the lines between the title and `.control`, less the kit's `.lib` call and
-the supply's `vdd=` parameter and the comments, with $ROOT replaced by the
-project's root (and set in ngspice's environment, for the files that the
-circuit includes).
-The corner comes from signoff's $SIGNOFF_HEADER (models, temperature, seed,
-vdd) and the cells from $SIGNOFF_NETLIST, both included at the top. The
-control section is the model's own: an ac sweep or a .noise written with
-wrdata.
-
-A run fails (RunError) when ngspice is missing or exits non-zero, when its
-log reports an error or lacks the deck's closing line, and when a result file
-is missing, empty, garbled, non-finite or does not cover the frequencies
-asked for. Nothing is kept between runs.
-"""
+"""The model's block runs."""
 import math
 import os
 import re
@@ -39,6 +21,7 @@ def bench_circuit(deck, root=ROOT):
     deck = Path(deck)
     if not deck.is_file():
         raise RunError(f"bench deck {deck} is missing")
+    # skip the title line
     lines = deck.read_text().splitlines()[1:]
     out = []
     for ln in lines:
@@ -47,6 +30,7 @@ def bench_circuit(deck, root=ROOT):
             return "\n".join(out) + "\n"
         if low.startswith(".lib") or low.startswith("*"):
             continue
+        # drop the supply's vdd= (the corner's header sets it); keep other parameters
         if low.startswith(".param"):
             words = [w for w in re.sub(r"\bvdd\s*=\s*", "vdd=", ln, flags=re.I).split()
                      if not w.lower().startswith("vdd=")]
@@ -58,7 +42,8 @@ def bench_circuit(deck, root=ROOT):
 
 
 def write_deck(path, title, header, netlist, circuit, control):
-    """A whole deck: title, the corner, the cells, the circuit, the control."""
+    """A whole deck: title, the corner ($SIGNOFF_HEADER: models, temperature,
+    seed, vdd), the cells ($SIGNOFF_NETLIST), the circuit, the control."""
     for name, f in (("corner header", header), ("cells' netlist", netlist)):
         if not f or not Path(f).is_file():
             raise RunError(f"the {name} ({f}) is missing")
@@ -71,12 +56,15 @@ def write_deck(path, title, header, netlist, circuit, control):
 
 def run_ngspice(deck, outputs, ngspice="ngspice", root=ROOT):
     """Run one deck in batch mode in its own folder; return the log's text.
-    `outputs` are the result files it must write (deleted first)."""
+    `outputs` are the result files it must write (deleted first). RunError
+    when ngspice is missing or exits non-zero, when its log reports an error
+    or lacks the deck's closing line, or when an output is missing."""
     deck = Path(deck)
     wd = deck.parent
     for o in outputs:
         (wd / o).unlink(missing_ok=True)
     log = wd / (deck.stem + ".log")
+    # run with ROOT set for the files that the circuit includes
     try:
         with open(log, "w") as fh:
             rc = subprocess.run([ngspice, "-b", deck.name], cwd=wd, stdout=fh,
@@ -87,6 +75,7 @@ def run_ngspice(deck, outputs, ngspice="ngspice", root=ROOT):
     text = log.read_text(errors="replace")
     if rc != 0:
         raise RunError(f"ngspice exited with {rc} on {deck} (see {log})")
+    # find ngspice's own error lines and the deck's closing line
     bad = [ln for ln in text.splitlines()
            if re.match(r"\s*(error|fatal)\b", ln, re.I) or "doAnalyses" in ln
            or "simulation(s) aborted" in ln]
@@ -161,6 +150,7 @@ class Corner:
         return cls(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
 
     def run(self, name, bench, control, outputs):
+        """Run bench's circuit under `control` in workdir/name; return that folder."""
         d = self.workdir / name
         d.mkdir(parents=True, exist_ok=True)
         circuit = bench_circuit(self.root / "benches" / bench, self.root)

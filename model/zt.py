@@ -1,57 +1,4 @@
-"""The front end's transimpedance model and what is derived from it.
-
-The model (Architecture of rx_frontend, section "Model"):
-
-    Zt(s) = Z0 * (s/wl) / (1 + s/wl) / ((1 + s/w_in) (1 + s/w_d) (1 + s/w_sf))
-
-Z0, wl, w_in and w_d describe the input core as `core_ac` sees it (tia_core
-behind the photodiode, biased by bias_tree, its load nodes dp, dn loaded by
-the two followers into the LA's input); the follower's gain at 10 MHz
-multiplies Z0 and w_sf is its own pole (`buffer_ac`). Frequencies here are in
-Hz: f_l = wl / 2 pi and so on, and s = j 2 pi f, so s/wl = j f/f_l.
-
-How the parameters come from the block runs' ac data (complex: magnitude and
-phase together):
-
-* The core's two upper poles (core_poles). With the high-pass flat (above
-  10 MHz it is 1 to within f_l/f, under 1e-3) the core is
-
-      Hc(f) = Zc / ((1 + j f/f_in) (1 + j f/f_d)),
-
-  i.e. 1/Hc = b0 + b1 (j f) - b2 f^2 with b0 = 1/Zc, b1 = 1/f_in + 1/f_d,
-  b2 = 1/(f_in f_d). b0 comes from |Hc| at 10 MHz; b1 and b2 from the complex
-  value at f3, the data point nearest the core's own upper -3 dB frequency
-  (relative to 10 MHz; the runs give 40 points a decade):
-
-      b2 = (b0 - Re(1/Hc(f3))) / f3^2,    b1 = Im(1/Hc(f3)) / f3,
-
-  so the model holds the core's magnitude and phase exactly there, where the
-  bandwidth is decided. -f_in and -f_d are the roots of b0 + b1 x + b2 x^2
-  (x = j f): two real poles, or a complex pair when the core peaks (Q above
-  1/2), kept as it is: the quadratic is what the model uses.
-  (A least-squares fit over 10 MHz to the -6 dB point, tried first, set the
-  model's f_hi 8 % above the transistors' at tt: the core rolls off slowly
-  from 100 MHz on, which two poles can't follow, and the fit traded the
-  -3 dB region for the phase further up.)
-* The follower's pole (follower_pole): its gain is |H(10 MHz)|, and f_sf is
-  the one pole that gives its droop from 10 MHz to the core's f3:
-
-      |H(10 MHz)| / |H(f3)| = sqrt(1 + (f3/f_sf)^2).
-
-  Its own -3 dB point lies near 9 GHz at tt, but it droops 0.28 dB by
-  1.4 GHz, five times what a single pole at 9 GHz would give; the droop at
-  f3 is what the front end's bandwidth feels.
-* The low corner (fit_high_pass). With the two core poles divided out the
-  core is Zc (j f/f_l)/(1 + j f/f_l), so Zc/H - 1 = -j f_l/f; f_l is the
-  least-squares value over 10 kHz to 1 MHz: the band of the noise figure and
-  of the PRBS15 pattern (lines from 38 kHz). The real low corner is not one
-  pole (Design notes, item 4: the input impedance rises as the boost fades,
-  and a path to DC remains below 1 kHz), so f_l is the single pole that fits
-  that band.
-
-Nothing here runs a simulator: model/runner.py does, and hands its data over
-as arrays.
-"""
+"""Transimpedance model Zt(s)."""
 import math
 from dataclasses import dataclass
 
@@ -69,7 +16,10 @@ class FitError(Exception):
 
 @dataclass
 class ZtModel:
-    """Parameters of Zt(s); frequencies in Hz (f_in, f_d may be a complex pair)."""
+    """Parameters of Zt(s); frequencies in Hz (f_in, f_d may be a complex pair).
+
+    Zt(s) = Z0 (s/wl)/(1 + s/wl) / ((1 + s/w_in)(1 + s/w_d)(1 + s/w_sf)),
+    with s = j 2 pi f, so s/wl = j f/f_l."""
     z0: float           # mid-band transimpedance at the outputs, ohm (core x follower gain)
     f_l: float          # low corner
     f_in: complex       # the core's two upper poles
@@ -86,6 +36,7 @@ class ZtModel:
 # ---- fits ----
 
 def _check(f, h):
+    """(f, h) as arrays, or FitError for data that can't be fitted."""
     f = np.asarray(f, dtype=float)
     h = np.asarray(h, dtype=complex)
     if f.ndim != 1 or f.shape != h.shape or len(f) < 3:
@@ -104,6 +55,7 @@ def value_at(f, h, f0):
     f, h = _check(f, h)
     if not f[0] <= f0 <= f[-1]:
         raise FitError(f"{f0:g} Hz lies outside the data ({f[0]:g} to {f[-1]:g} Hz)")
+    # interpolate magnitude and unwrapped phase apart, on log f
     lf = np.log10(f)
     mag = np.interp(math.log10(f0), lf, 20 * np.log10(np.abs(h)))
     ph = np.interp(math.log10(f0), lf, np.unwrap(np.angle(h)))
@@ -115,8 +67,11 @@ def core_poles(f, h, f_ref=F_REF):
     the complex h at the data point nearest the upper -3 dB frequency;
     |f_1| <= |f_2|, a complex pair when the data peak."""
     f, h = _check(f, h)
+    # take f3, the data point nearest the upper -3 dB frequency
     k = int(np.argmin(np.abs(np.log(f / f_upper_3db(f, h, f_ref)))))
     f3 = f[k]                               # a point of the data: no interpolation
+    # solve 1/h = b0 + b1 (j f) - b2 f^2 at f_ref (b0 = 1/z) and exactly at f3:
+    # b2 = (b0 - Re(1/h(f3))) / f3^2, b1 = Im(1/h(f3)) / f3
     b0 = 1 / abs(value_at(f, h, f_ref))
     y = 1 / h[k]
     b2 = (b0 - y.real) / f3 ** 2
@@ -124,6 +79,7 @@ def core_poles(f, h, f_ref=F_REF):
     if b1 <= 0 or b2 <= 0:
         raise FitError(f"no stable two-pole low-pass holds at {f3:g} Hz (b1 {b1:g}, b2 {b2:g})")
     roots = np.roots([b2, b1, b0])          # x = j f where the denominator vanishes
+    # sort the poles by size; keep a real pair real
     p = sorted((-complex(r) for r in roots), key=abs)
     p = [x if abs(x.imag) > 1e-9 * abs(x) else x.real for x in p]
     return 1 / b0, p[0], p[1]
@@ -154,6 +110,7 @@ def fit_high_pass(f, h, z, f_1, f_2, band=(10e3, 1e6)):
     if sel.sum() < 4:
         raise FitError("fewer than 4 points in the high-pass fit's band")
     fs, hs = f[sel], h[sel]
+    # divide the two upper poles out, then fit y = f_l x in least squares
     jf = 1j * fs
     y = z / (hs * (1 + jf / f_1) * (1 + jf / f_2)) - 1
     x = -1j / fs
@@ -171,9 +128,11 @@ def f_upper_3db(f, h, f_ref=F_REF):
     f, h = _check(f, h)
     db = 20 * np.log10(np.abs(h))
     level = 20 * math.log10(abs(value_at(f, h, f_ref))) - 3
+    # find the last downward crossing of the level above f_ref
     down = np.nonzero((db[:-1] >= level) & (db[1:] < level) & (f[1:] > f_ref))[0]
     if len(down) == 0:
         raise FitError("the response does not fall 3 dB below its 10 MHz value")
+    # interpolate the crossing on log f
     k = down[-1]
     x = (level - db[k]) / (db[k + 1] - db[k])
     return 10 ** (math.log10(f[k]) + x * (math.log10(f[k + 1]) - math.log10(f[k])))
@@ -213,6 +172,7 @@ def sensitivity_dbm(in_rms, penalty_db=0.0, resp=RESPONSIVITY, re=EXTINCTION, q=
         raise ValueError("noise rms must be positive")
     if not re > 1:
         raise ValueError("extinction ratio must exceed 1")
+    # write 2q as the datasheet's 14.1 at BER 1e-12
     two_q = 14.1 if q == Q_BER_1E12 else 2 * q
     watts = in_rms * two_q * (re + 1) / (2 * resp * (re - 1))
     return 10 * math.log10(watts * 1000) + penalty_db
@@ -250,6 +210,7 @@ def periodic_response(zt, i, dt):
     n = len(i)
     spec = np.fft.rfft(i)
     f = np.fft.rfftfreq(n, dt)
+    # block the mean: Zt(0) = 0
     h = np.zeros(len(f), dtype=complex)
     h[1:] = zt(f[1:])
     return np.fft.irfft(spec * h, n)

@@ -1,16 +1,13 @@
 #!/usr/bin/env bash
-# The command bench `logic`: trim_reg's self-checking bench and its reset
-# test in Icarus. Prints "failures = N" and "reset_unknowns = N".
-# Exits non-zero when Icarus fails to compile or run either bench, when a
-# bench stops before its end, or when a figure line is missing or garbled.
-# Usage: tb/run_logic.sh [RTL files...]   (default rtl/trim_reg.sv)
-# Works in $SIGNOFF_DIR when signoff runs it, else in build/logic.
+# run_logic: trim_reg's Icarus benches
 set -uo pipefail
+# work in $SIGNOFF_DIR under signoff, else in build/logic
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="${SIGNOFF_DIR:-$root/build/logic}"
 mkdir -p "$work" || exit 1
 if [ $# -gt 0 ]; then rtl=("$@"); else rtl=("$root/rtl/trim_reg.sv"); fi
 
+# check the tools and the RTL files
 for tool in iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "run_logic: $tool is not on PATH" >&2; exit 1; }
 done
@@ -32,6 +29,7 @@ run() {
     echo "run_logic: $bench failed in vvp" >&2
     return 1
   fi
+  # show the first failures, then demand one well-formed figure line
   grep -E '^(FAIL|UNKNOWN) ' "$log" | head -20
   local lines
   lines=$(grep -E "^$figure = " "$log")

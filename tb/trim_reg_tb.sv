@@ -1,9 +1,4 @@
-// Self-checking bench for trim_reg around a reference model of its own.
-// Runs: reset at start; every code 0..63 loaded and read back; load held low
-// over several edges while code changes; reset asserted mid-run and released
-// between clock edges (trim must be 0 right after rst_n falls, before any
-// clock edge); after each reset, every output bit against its reset value
-// (Design review of the rx_frontend plan, R4). Prints "failures = N".
+// trim_reg_tb: trim_reg's self-checking bench
 `timescale 1ns / 1ps
 module trim_reg_tb;
 
@@ -20,7 +15,7 @@ module trim_reg_tb;
 
     always #(T_CLK / 2) clk = ~clk;
 
-    // Reference model: what the six pins must hold.
+    // Model what the six pins must hold.
     logic [5:0] model;
     always @(negedge rst_n) model = RESET_VALUE;
     always @(posedge clk) if (rst_n === 1'b1 && load === 1'b1) model = code;
@@ -37,7 +32,7 @@ module trim_reg_tb;
         end
     endtask
 
-    // After a reset, each output bit against its own reset value.
+    // Check each output bit against its own reset value, after a reset.
     task automatic check_reset_value(input string what);
         for (int i = 0; i < 6; i++) begin
             checks++;
@@ -49,18 +44,19 @@ module trim_reg_tb;
         end
     endtask
 
-    // Inputs move only at the falling clock edge, half a period from the
+    // Move the inputs only at the falling clock edge, half a period from the
     // rising edge that samples them.
     task automatic at_fall; @(negedge clk); #1; endtask
 
     initial begin
+        // Reset at the start, then release.
         rst_n = 1'b0; load = 1'b0; code = 6'd0;
         #1 check_reset_value("power-up reset");
         repeat (2) at_fall;
         rst_n = 1'b1;
         check_reset_value("reset released");
 
-        // Every code loaded and read back, in a walk that flips many bits
+        // Load every code and read it back, in a walk that flips many bits
         // between codes (i XOR a rotating pattern covers 0..63 once each).
         for (int i = 0; i < 64; i++) begin
             at_fall;
@@ -74,7 +70,7 @@ module trim_reg_tb;
             end
         end
 
-        // Load held low: no change over several edges while code moves.
+        // Hold load low: no change over several edges while code moves.
         at_fall; code = 6'b100101; load = 1'b1;
         at_fall; load = 1'b0;
         for (int i = 0; i < 8; i++) begin
@@ -93,32 +89,33 @@ module trim_reg_tb;
         #3 rst_n = 1'b0;                    // 4 ns after the rising edge
         #0.5 check_reset_value("async reset, before any clock edge");
         check("async reset, model");
-        // Held over two rising edges with load high and a nonzero code.
+        // Hold it over two rising edges with load high and a nonzero code.
         repeat (2) begin @(posedge clk); #1 check_reset_value("reset held over an edge"); end
-        // Released between edges (7 ns after a rising edge), load low.
+        // Release it between edges (7 ns after a rising edge), load low.
         #6 load = 1'b0; rst_n = 1'b1;
         #0.5 check_reset_value("reset released between edges");
         repeat (3) begin @(posedge clk); #1 check_reset_value("after reset, load low"); end
 
-        // Load works again after the reset: a sign-only code and a magnitude-only one.
+        // Load again after the reset: a sign-only code and a magnitude-only one.
         at_fall; code = 6'b100000; load = 1'b1;
         @(posedge clk); #1 check("sign only after reset");
         at_fall; code = 6'b011111;
         @(posedge clk); #1 check("magnitude only after reset");
 
-        // A second reset, pulse shorter than a clock period, between edges.
+        // Reset again, with a pulse shorter than a clock period, between edges.
         at_fall; load = 1'b0;
         #2 rst_n = 1'b0;
         #2 check_reset_value("short reset pulse");
         #2 rst_n = 1'b1;
         @(posedge clk); #1 check_reset_value("after short reset pulse");
 
+        // Print the figure: "failures = N".
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
     end
 
-    // A bench that never reaches its end must not pass: stop it by time.
+    // Stop a bench that never reaches its end, by time: it must not pass.
     initial begin
         #100000;
         $display("trim_reg_tb: did not finish");

@@ -1,9 +1,4 @@
-"""The ac, noise and dac_steps benches' own arithmetic, run by ngspice on
-stand-ins for the front end whose transimpedance, noise or trim steps are known.
-
-Each stand-in replaces the fixture (rx_frontend, the photodiode and the LA)
-with ideal elements; the bench's control section runs unchanged.
-"""
+"""Bench deck arithmetic."""
 import math
 import re
 import subprocess
@@ -36,7 +31,8 @@ Vcm vcm 0 0.6
 
 def standin(deck, network, after="Ipd", drop=()):
     """The deck without its models, includes and the `drop` instances, with
-    `network` after the line that starts with `after`."""
+    `network` after the line that starts with `after`: ideal elements in
+    place of the fixture, the control section unchanged."""
     out = []
     for line in (ROOT / "benches" / deck).read_text().splitlines():
         if line.startswith((".lib", ".include") + tuple(drop)):

@@ -1,6 +1,4 @@
-"""The common-centroid finger pattern of the input core's layout
-(layout/cc_pattern.tcl): counts, mirror symmetry, centroids, dummies, and
-refusal of a garbled count. Runs the Tcl procedure under tclsh."""
+"""Common-centroid pattern tests."""
 import pathlib
 import subprocess
 

@@ -1,10 +1,4 @@
-"""dac_mono bench arithmetic.
-
-The bench's control section, run by ngspice on stand-ins for the trim DAC
-whose steps are known: each stand-in replaces the fixture (trim_dac, its
-loads and its reference diode) with ideal sources that set dp and dn from the
-six trim pins, and the control section runs unchanged.
-"""
+"""dac_mono bench arithmetic."""
 import re
 import subprocess
 from pathlib import Path

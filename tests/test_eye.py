@@ -1,5 +1,4 @@
-"""Tests of the eye bench's measurement (benches/eye.py) on synthetic NRZ
-waveforms whose opening is known."""
+"""Eye measurement tests."""
 import sys
 from pathlib import Path
 

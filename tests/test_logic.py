@@ -1,7 +1,4 @@
-"""trim_reg's command benches. tb/run_logic.sh: the Icarus benches on the
-product RTL, on mutants that each must be caught by the right figure, and
-refusal of a run that can't compile, can't find Icarus or stops early;
-flow/run_flow.tcl: refusal to start without the flow or openroad."""
+"""trim_reg's command bench tests."""
 import os
 import pathlib
 import re

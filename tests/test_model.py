@@ -1,5 +1,4 @@
-"""Tests of the model's equations (model/zt.py) and of its bench's PRBS eye
-(model/bench.py) on synthetic data whose answers are known."""
+"""Model equation tests."""
 import math
 
 import numpy as np

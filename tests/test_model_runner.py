@@ -1,8 +1,4 @@
-"""The model's block runs (model/runner.py) and its bench (model/bench.py):
-decks made from the benches' circuits, ngspice's results read back, and every
-missing or garbled result failing. A stand-in `ngspice` (a small Python
-script put first on PATH) writes results whose model is known; one test runs
-the real ngspice on an RC to pin down the wrdata format the reader expects."""
+"""Model block run tests."""
 import os
 import stat
 import subprocess

@@ -1,10 +1,4 @@
-"""The trim procedure (trim/): the search on stand-ins whose offset and LSB
-are known, and the ngspice session on a fake pipe and on tiny real decks.
-
-The stand-in DAC: s = 1 moves outp down against outn, s = 0 moves it up, so
-offset(s, m) = raw - m * lsb for s = 1 and raw + m * lsb for s = 0 (plus an
-error at the 15-to-16 carry where a test says so).
-"""
+"""Trim procedure tests."""
 import math
 import os
 import shutil
@@ -23,6 +17,10 @@ FAKE = ROOT / "tests" / "cases" / "fake_ngspice.py"
 
 
 class StandIn:
+    """A circuit whose offset and LSB are known: s = 1 moves outp down,
+    offset(s, m) = raw - m lsb for s = 1 and raw + m lsb for s = 0, plus
+    `carry` from m = 16 on (an error at the 15-to-16 carry)."""
+
     def __init__(self, raw, lsb=4.5, carry=0.0):
         self.raw, self.lsb, self.carry = raw, lsb, carry
         self.calls = []

@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's electrical characteristics: one table row for every row of
-the sign-off configuration, with its least, typical and greatest value over
-the corners and samples that the runs held.
-
-Input: the values.csv files that `signoff sim` writes (spec/values.csv; one
-line per judged value: row, where, value, unit, netlist) and the configuration
-(signoff/rx_frontend.toml with the file it includes), which gives each row's
-limit, unit, words, corners, samples and conditions. `make datasheet-runs`
-makes the runs; `make datasheet-table` writes doc/datasheet_table.rst.
-
-    least      the smallest value over every corner, sample and condition
-    typical    the value at tt (a range when tt has several: photocurrents,
-               trim codes); "-" where the row is not run at tt
-    greatest   the largest value
-A row with a statistic (sigma over samples) has one value for each corner;
-its least and greatest are over those.
-
-Every row of the configuration must have at least one value and every value
-must be a finite number: a missing row, a file that can't be read, an
-unparsable value or a row that the configuration doesn't know fails.
-
-Usage: python3 tools/ds_table.py --out doc/datasheet_table.rst VALUES.csv ...
-"""
+"""Datasheet table."""
 import argparse
 import csv
 import math
@@ -70,7 +48,8 @@ def load_rows(config=CONFIG):
 
 
 def read_values(paths):
-    """Row name -> list of (where, value) from the values.csv files."""
+    """Row name -> list of (where, value) from the values.csv files that
+    `signoff sim` writes (spec/values.csv: row, where, value, unit, netlist)."""
     out = {}
     for path in paths:
         try:
@@ -97,7 +76,9 @@ def num(v):
 
 
 def summary(values):
-    """(least, typical, greatest) as text, over a row's (where, value) pairs."""
+    """(least, typical, greatest) as text, over a row's (where, value) pairs:
+    the smallest, the value at tt (a range when tt has several; "-" when the
+    row is not run at tt), the largest."""
     vals = [v for _, v in values]
     at_tt = [v for w, v in values if w.split(",")[0].split(" ")[0] == "tt" and "sample" not in w]
     if not at_tt:
@@ -190,6 +171,7 @@ def main(argv=None):
     ap.add_argument("--config", default=str(CONFIG))
     ap.add_argument("values", nargs="+")
     args = ap.parse_args(argv)
+    # fail on any row without a value and any value that can't be read
     try:
         text = table(load_rows(args.config), read_values(args.values))
     except TableError as e:

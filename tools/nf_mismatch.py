@@ -1,28 +1,5 @@
 #!/usr/bin/env python3
-"""How the kit's mismatch scales with fingers: one multi-finger device against
-the same gate area as single-finger devices in parallel.
-
-The schematic holds M1 as one device of W = 95 um in 19 fingers; the extracted
-core holds it as 19 devices of 5 um, each with a mismatch draw of its own. In
-the kit's models (libs.tech/combined/continuous/models_fet.spice) the random
-threshold shift of sky130_fd_pr__nfet_01v8 is
-
-    dVth = sw_mm_vth0 * AGAUSS(0, 1) / sqrt(l * w * mult)
-           * (0.008*8/l + 0.992) * (0.035*7/w + 0.965) * (0.001*56/(w*l) + 0.999)
-
-with w the device's whole width, so one draw over 95 um and the mean of 19
-draws over 5 um have the same sigma to first order; the width factor gives the
-5 um fingers about 5 % more. This check puts N copies of each form of M1
-(95/0.25) and M2 (110/0.17) side by side in one ngspice deck with mismatch on
-(MC_MM_SWITCH = 1, fixed seed), each copy at the core's bias (gate and drain
-held by ideal sources), and prints for each form the mean drain current, the
-relative current sigma, and the ratio of the split form's sigma to the single
-device's.
-
-Usage: python3 tools/nf_mismatch.py [--copies N] [--seed S] [--work DIR]
-Needs ngspice and $PDK_ROOT. Any failed run, missing or unparsable current
-raises and exits non-zero.
-"""
+"""Mismatch against finger count."""
 import argparse
 import os
 import re
@@ -62,7 +39,9 @@ def fet(name, d, g, W, L, nf):
 
 def deck(copies, seed, pdk_root):
     """The check's deck: for each device, `copies` single devices of nf fingers
-    (form a) and `copies` groups of nf one-finger devices (form b)."""
+    (form a) and `copies` groups of nf one-finger devices (form b), each copy
+    at the core's bias (gate and drain held by ideal sources), with mismatch
+    on (MC_MM_SWITCH = 1, fixed seed)."""
     lines = ["* nf_mismatch: one nf-finger device against nf one-finger devices",
              ".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
@@ -125,7 +104,7 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     text, names = deck(args.copies, args.seed, pdk_root)
     (work / "nf_mismatch.sp").write_text(text)
-    # the start-up settings of a sign-off run: HSPICE compatibility mode, in
+    # write the start-up settings of a sign-off run: HSPICE compatibility mode, in
     # which the kit's models and their mismatch read as in the benches
     (work / ".spiceinit").write_text(SPICEINIT)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(work.resolve()))
@@ -135,6 +114,7 @@ def main(argv=None):
     if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
         raise MismatchError(f"ngspice failed (exit {run.returncode}); see {work}/nf_mismatch.log")
     cur = read_currents(run.stdout, names)
+    # print each form's mean current and relative sigma, and their ratio
     for dev, W, L, nf, _, _ in DEVICES:
         ma, sa = spread([cur[f"v{dev}a{k}"] for k in range(args.copies)])
         mb, sb = spread([cur[f"v{dev}b{k}"] for k in range(args.copies)])

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Eye diagrams of the eye bench's waveforms, for the datasheet.
-
-Usage: plot_eye.py --out doc/eye_tt.png LABEL=eye.txt [LABEL=eye.txt ...]
-Each waveform is the eye bench's v(outp,outn) (ngspice wrdata). The third
-pattern period is folded over two bit periods, centred on the sampling delay
-that benches/eye.py finds, and the opening it measures is written in the
-title of each panel.
-"""
+"""Eye diagrams for the datasheet."""
 import argparse
 import sys
 from pathlib import Path
@@ -29,6 +22,7 @@ def main(argv=None):
     ap.add_argument("waves", nargs="+", help="LABEL=path")
     a = ap.parse_args(argv)
     bits = eye.read_bits(Path(__file__).resolve().parent.parent / "tests/cases/prbs7.txt")
+    # fold the third pattern period, at the delay that benches/eye.py finds
     n = len(bits)
     t0 = 2 * n * UI
     fig, axes = plt.subplots(1, len(a.waves), figsize=(4.2 * len(a.waves), 3.4), squeeze=False)

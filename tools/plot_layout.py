@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""A picture of a GDS layout for the datasheet, drawn by KLayout.
-
-Usage: plot_layout.py --gds build/layout/tia_core.gds --lyp LAYERS.lyp --out doc/tia_core_layout.png
-Runs under a Python that has the klayout module ($PYTHON_EXE). Shows the
-top cell flattened to every level, with the kit's layer colours, at a fixed
-width; fails when the GDS has no top cell or nothing to draw.
-"""
+"""Layout picture for the datasheet."""
 import argparse
 import os
 import sys
@@ -33,6 +27,7 @@ def main(argv=None):
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         sys.exit(f"plot_layout: {a.gds}: the top cell is empty")
 
+    # draw the top cell flattened to every level, in the kit's colours
     view = klay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

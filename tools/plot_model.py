@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's model plots, from the files that the command bench `model`
-writes in its run folder (one corner):
-  zt_curves.txt       f, |Zt| of the model and of the transistors (dBohm)
-  noise_density.txt   f, input-referred noise density from .noise (pA/rtHz)
-  eye_traces.txt      bit index, time (ps), v(outp,outn) (mV): the PRBS15
-                      eye through the model, folded over 2 UI
-
-Usage: plot_model.py --run DIR --corner tt --outdir doc
-writes DIR's curves to doc/zt_model_<corner>.png, doc/noise_density.png and
-doc/eye_prbs15.png. A missing or short file stops it with an error.
-"""
+"""Model plots for the datasheet."""
 import argparse
 import sys
 from pathlib import Path
@@ -42,6 +32,7 @@ def main(argv=None):
     run, out = Path(a.run), Path(a.outdir)
     src = f"model bench at {a.corner} (extracted input core, other cells schematic)"
 
+    # plot |Zt| of the model and of the transistors (f, dBohm, dBohm)
     d = load(run / "zt_curves.txt", 3, 50)
     fig, ax = plt.subplots(figsize=(6, 3.4))
     ax.semilogx(d[:, 0], d[:, 2], lw=2.2, color="0.7", label="transistors (whole circuit, 30 uA, code 0)")
@@ -52,6 +43,7 @@ def main(argv=None):
     fig.tight_layout()
     fig.savefig(out / f"zt_model_{a.corner}.png", dpi=90)
 
+    # plot the input-referred noise density from .noise (f, pA/rtHz)
     d = load(run / "noise_density.txt", 2, 50)
     fig, ax = plt.subplots(figsize=(6, 3.4))
     ax.loglog(d[:, 0], d[:, 1], color="C1")
@@ -63,6 +55,7 @@ def main(argv=None):
     fig.tight_layout()
     fig.savefig(out / "noise_density.png", dpi=90)
 
+    # fold the PRBS15 eye over 2 UI (bit index, ps, mV)
     d = load(run / "eye_traces.txt", 3, 100)
     fig, ax = plt.subplots(figsize=(6, 3.4))
     for k in np.unique(d[:, 0]):

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""The trim's datasheet plot (doc/offset_trim.png): each mismatch sample's
-dark offset before and after the trim, and the trimmed offset against
-average photocurrent.
-
-Usage: plot_trim.py --out doc/offset_trim.png trim.csv [trim.csv ...]
-Input: the trim.csv that the command bench `trim` (python3 -m trim) writes in
-each run's folder, one row per corner and sample, e.g.
-build/trim_plots/run/spec/trim/ss_cold_sample_*/trim.csv and
-build/trim_plots/run/spec/trim/ss_hot_sample_*/trim.csv (`make trim-plots`).
-Columns read: corner, seed, raw_mv, trimmed_0u_mv, trimmed_30u_mv,
-trimmed_100u_mv, trimmed_300u_mv. A file that lacks one, or a value that is
-not a finite number, stops the plot.
-"""
+"""Trim plot for the datasheet."""
 import argparse
 import csv
 import math
@@ -26,7 +14,8 @@ COLS = ["raw_mv"] + [f"trimmed_{i}u_mv" for i in IAVG_UA]
 
 
 def read(paths):
-    """{corner: [(seed, {col: value})]}, sorted by seed."""
+    """{corner: [(seed, {col: value})]}, sorted by seed, from the `trim`
+    bench's trim.csv files (one row each); a missing or non-finite value stops."""
     out = defaultdict(list)
     for p in paths:
         with open(p, newline="") as f:

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""|Zt| against frequency from the ac bench's zt_*.txt files, for the datasheet.
-
-Usage: plot_zt.py --out doc/zt_tt.png LABEL=zt.txt [LABEL=zt.txt ...]
-Each file is ngspice wrdata of db(v(outp) - v(outn)) for a unit photocurrent:
-frequency and |Zt| in dBohm.
-"""
+"""|Zt| plot for the datasheet."""
 import argparse
 
 import matplotlib
@@ -33,6 +28,7 @@ def main(argv=None):
     fig, ax = plt.subplots(figsize=(6, 3.4))
     for item in a.curves:
         label, path = item.split("=", 1)
+        # read ngspice wrdata of db(v(outp) - v(outn)) for a unit photocurrent
         d = np.loadtxt(path)
         if d.ndim != 2 or d.shape[1] < 2 or len(d) < 10:
             raise SystemExit(f"{path}: not a two-column frequency response")

@@ -1,14 +1,4 @@
-"""The trim procedure on rx_frontend: one ngspice session for one corner and
-mismatch sample.
-
-The deck is the sign-off fixture of the whole-circuit benches
-(benchlib/frontend.spice: rx_frontend behind the photodiode, loaded by the
-LA's input, the 20 uA reference, the six trim pins as static levels through
-1 kohm) on the corner's models ($SIGNOFF_HEADER) and the leaf cells that the
-run simulates ($SIGNOFF_NETLIST). The trim pins tm0..tm4, ts and the average
-photocurrent iavg are deck parameters; a reading is alterparam, reset and an
-operating point, read as v(outp) - v(outn) in mV.
-"""
+"""The trim session's circuit."""
 from pathlib import Path
 
 from . import search as trim_search
@@ -24,7 +14,10 @@ IAVG_UA = (30, 100, 300)
 
 def deck_text(header, netlist, root=ROOT):
     """The session's deck: models, cells, the fixture with $ROOT resolved,
-    the photocurrent, every trim pin and iavg at 0."""
+    the photocurrent, every trim pin and iavg at 0. The fixture is the
+    whole-circuit benches' (rx_frontend behind the photodiode, loaded by the
+    LA's input, the 20 uA reference, the trim pins as static levels through
+    1 kohm); tm0..tm4, ts and iavg are deck parameters."""
     fixture = FIXTURE.read_text().replace("$ROOT", str(root))
     return "\n".join([
         "* trim session: rx_frontend in the dark, trim pins and photocurrent as parameters",
@@ -55,10 +48,12 @@ class Frontend:
         self.iavg = 0.0
 
     def read(self, sign, magnitude):
+        """v(outp) - v(outn) in mV at a setting: alterparam, reset, an operating point."""
         self.s.alter(**pins(sign, magnitude), iavg=f"{self.iavg:g}")
         return self.s.op_value(OFFSET_MV)
 
     def read_light(self, sign, magnitude, iavg_ua):
+        """The same reading at an average photocurrent, then back to the dark."""
         self.iavg = iavg_ua * 1e-6
         try:
             return self.read(sign, magnitude)
@@ -74,6 +69,7 @@ def run(deck, command=("ngspice",), cwd=None, log=None):
     try:
         with s:
             fe = Frontend(s)
+            # search in the dark, then read the result lit
             result = trim_search.search(fe.read)
             lit = {i: fe.read_light(result.sign, result.magnitude, i) for i in IAVG_UA}
     finally:

@@ -1,20 +1,10 @@
-"""One ngspice session in pipe mode (`ngspice -p`), driven one command at a
-time (Design review of the rx_frontend plan, R5: one session per mismatch
-sample, each reading a parameter change, a reset and an operating point).
-
-Every command is followed by `echo <marker>`; the answer is everything that
-ngspice prints (stdout and stderr, one stream) up to that marker. An answer
-that holds an error, a failed operating point or a transient operating point
-(ngspice falls back to one when gmin and source stepping fail; it can leave
-a state that is no DC solution) raises NgspiceError, as does an ngspice that
-ends before its marker, or a value that can't be parsed or isn't finite.
-There is no time limit: the sign-off run that calls this bounds its time.
-"""
+"""ngspice pipe session."""
 import math
 import re
 import subprocess
 
-# what marks an answer as failed
+# what marks an answer as failed: an error, a failed operating point, or a
+# transient operating point (ngspice's fallback, which can leave no DC solution)
 FAILED = re.compile(r"error|abort|transient op|timestep too small|singular|"
                     r"not available|no such|unknown|cannot|can't|no convergence",
                     re.IGNORECASE)
@@ -51,8 +41,9 @@ class Session:
             raise
 
     def send(self, text):
-        """Send one or more command lines; return ngspice's answer. Raises
-        NgspiceError if the answer reports a failure or ngspice ends."""
+        """Send one or more command lines; return ngspice's answer: everything
+        it prints (stdout and stderr) up to the `echo` marker that follows them.
+        Raises NgspiceError if the answer reports a failure or ngspice ends."""
         self._n += 1
         marker = f"@@trim-done-{self._n}"
         try:
@@ -60,6 +51,7 @@ class Session:
             self._p.stdin.flush()
         except (BrokenPipeError, ValueError, OSError) as e:
             raise NgspiceError(f"ngspice is gone before '{text}': {e}") from e
+        # collect the answer up to the marker
         lines = []
         while True:
             line = self._p.stdout.readline()
@@ -71,9 +63,10 @@ class Session:
             lines.append(line)
         answer = "".join(lines)
         self.log.append((text, answer))
-        # the prompt lines echo our own commands; judge only what ngspice said
+        # judge only what ngspice said: the prompt lines echo our own commands
         said = [l for l in lines if not re.match(r"^\s*ngspice \d+ ->", l)]
         bad = [l for l in said if FAILED.search(l)]
+        # accept a failed stepping only when another stepping completed
         if any(STEPPING_FAILED.search(l) for l in said) and not any(STEPPING_DONE.search(l) for l in said):
             bad += [l for l in said if STEPPING_FAILED.search(l)]
         if bad:
@@ -89,6 +82,7 @@ class Session:
         """A fresh operating point, then the value of `expr` in it. Old plots
         are destroyed first, so a failed op can't leave a stale value."""
         answer = self.send(f"destroy all\nop\nlet {name} = {expr}\nprint {name}")
+        # demand one finite number
         found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", answer, re.M)
         if len(found) != 1:
             raise NgspiceError(f"no single reading of {name} in:\n{answer[-2000:]}")

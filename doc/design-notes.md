@@ -404,3 +404,174 @@ dark only. Plot: doc/offset_trim.png.
     every layer); at 1.15 um DRC and LVS pass (`signoff run
     signoff/tia_core.toml --only drc,lvs` on the slipped script). The patch
     is now the two size lines alone.
+
+## Notes moved from the sources' openings
+
+`model/__init__.py`: model/zt.py holds the equations, model/runner.py the
+block runs and model/bench.py the command bench `model` (`python3 -m model`).
+
+`model/zt.py`: nothing in it runs a simulator; model/runner.py hands it
+arrays. The core's two poles are taken with the high-pass flat (above 10 MHz
+it is 1 to within f_l/f, under 1e-3), and the quadratic is kept as it is, a
+complex pair when the core peaks (Q above 1/2). The follower's pole is the
+one pole that gives its droop at the core's f3, not its own -3 dB point (near
+9 GHz at tt): it droops 0.28 dB by 1.4 GHz, five times what a pole at 9 GHz
+gives, and that droop is what the front end's bandwidth feels (items 51 to 53
+give the rest).
+
+`model/bench.py`: the PRBS15 eye and `wander_mv` answer the lesser finding
+of the Design review of the rx_frontend plan on slow rectification at RB's
+terminals as far as a linear model can; the transistors' own figures
+(zt_tr_db, f_hi_tr_mhz) are printed for the record, every other figure is
+the model's or compares the two.
+
+`model/runner.py`: each block run takes its circuit from the bench deck that
+defines it (benches/core_ac.sp, buffer_ac.sp, ac.sp, noise.sp): the lines
+between the title and `.control`, less the comments, the kit's `.lib` call
+and the supply's `vdd=` (the corner's header sets both). The model is so
+fitted to the circuits that the sign-off benches run; only the control
+section is its own. A result file that is missing, empty, garbled,
+non-finite or short of the asked band fails the run; nothing is kept between
+runs.
+
+`trim/__init__.py`: trim/search.py holds the search, trim/session.py the
+ngspice pipe session and trim/frontend.py the circuit's deck; `python3 -m
+trim` is the command bench `trim`.
+
+`trim/__main__.py`: it runs only as a sign-off command bench
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR), whose environment carries
+the init file that the figures need (item 42). The lit offsets are printed
+for the datasheet and have no row.
+
+`trim/frontend.py`: the trim pins and the photocurrent are deck parameters,
+so one session serves a whole corner and mismatch sample, and the sample
+keeps its mismatch through every reading. The deck is the whole-circuit
+benches' fixture (benchlib/frontend.spice), so the trim reads the circuit
+that `dark` reads.
+
+`trim/search.py`: pure Python behind `read(sign, magnitude)`, so the tests
+drive it with stand-ins. The DAC's sign and the code's layout (s * 32 + m)
+follow the Design review of the rx_frontend plan, R2; the last comparison is
+clamped at full scale and never crosses the sign bit (R7).
+
+`trim/session.py`: one `ngspice -p` session per mismatch sample, each
+reading a parameter change, a reset and an operating point (Design review of
+the rx_frontend plan, R5). A transient operating point fails the reading:
+ngspice falls back to one when gmin and source stepping fail, and it can
+leave a state that is no DC solution. The session has no time limit of its
+own; the sign-off run that calls it bounds its time.
+
+`rtl/trim_reg.sv`: the six pins are static; the tester loads a code once, so
+nothing here switches during an analog run, and reset gives code 0, no trim
+current.
+
+`tb/trim_reg_tb.sv`: the bench checks trim against a reference model of its
+own and, after each reset, every output bit against its reset value (Design
+review of the rx_frontend plan, R4), with `!==`, so that an X or Z fails.
+Reset is asserted between clock edges and checked before any edge, which
+catches a reset made synchronous.
+
+`tb/trim_reg_reset_tb.sv`: during reset, load and code are left undriven
+(code floats as Z, load is an uninitialised X) while the clock runs: a fair
+tester gives them no value yet. A known wrong reset value is no unknown, so
+this test catches X and Z only; the self-checking bench catches a wrong
+constant.
+
+`tb/run_logic.sh`: it refuses a run that can't compile, can't find Icarus,
+stops before its end or prints a missing or garbled figure line, so that a
+broken bench never passes as 0 failures.
+
+`tools/ds_table.py`: `python3 tools/ds_table.py --out
+doc/datasheet_table.rst VALUES.csv ...` reads the values.csv files of
+`signoff sim` and, for each row's limit, unit, words, corners, samples and
+conditions, signoff/rx_frontend.toml with the file it includes. A row with
+no value, a value of a row the configuration does not know or a value that
+is not a finite number fails the table rather than leaving a gap.
+
+`tools/nf_mismatch.py`: the kit's threshold mismatch of
+sky130_fd_pr__nfet_01v8 (libs.tech/combined/continuous/models_fet.spice) is
+dVth = sw_mm_vth0 AGAUSS(0, 1) / sqrt(l w mult) (0.008*8/l + 0.992)
+(0.035*7/w + 0.965) (0.001*56/(w l) + 0.999), with w the device's whole
+width. The check puts N copies of M1 (95/0.25, 19 fingers) and M2
+(110/0.17, 22 fingers), each as one device and as one-finger devices in
+parallel, side by side in one deck. Run: `python3 tools/nf_mismatch.py
+[--copies N] [--seed S] [--work DIR]` (ngspice and $PDK_ROOT; `make
+nf-mismatch`); item 44 gives its result.
+
+`tools/plot_eye.py`: `plot_eye.py --out doc/eye_tt.png LABEL=eye.txt ...`
+folds each eye bench waveform's third pattern period over two bit periods,
+centred on the delay that benches/eye.py finds, with the opening in each
+panel's title (`make eye`).
+
+`tools/plot_layout.py`: `plot_layout.py --gds GDS --lyp LAYERS.lyp --out
+PNG` runs under a Python with the klayout module ($PYTHON_EXE) and fails on
+a GDS with no single top cell or nothing to draw (`make layout-plot`, `make
+flow-plot`).
+
+`tools/plot_model.py`: `plot_model.py --run DIR --corner tt --outdir doc`
+reads the `model` bench's zt_curves.txt, noise_density.txt and
+eye_traces.txt from one corner's run folder and writes
+zt_model_<corner>.png, noise_density.png and eye_prbs15.png (`make
+model-plots`); a missing or short file stops it.
+
+`tools/plot_trim.py`: `plot_trim.py --out doc/offset_trim.png trim.csv ...`
+reads the `trim` bench's trim.csv of each corner and sample (`make
+trim-plots`); a file without raw_mv or one of trimmed_0u_mv to
+trimmed_300u_mv, or a value that is not finite, stops the plot.
+
+`tools/plot_zt.py`: `plot_zt.py --out doc/zt_corners.png LABEL=zt.txt ...`
+plots the ac bench's zt_*.txt (ngspice wrdata of db(v(outp) - v(outn)) for
+a unit photocurrent) on the axes every |Zt| plot shares (`make plots`).
+
+`tools/prbs15.py`: `python3 tools/prbs15.py [OUTDIR]` writes
+tests/cases/prbs15.txt, a '#' line and then the 32767 bits on one line; the
+model builds its optical waveform from these bits with the PRBS7 bench's
+edges (tools/prbs7.py's pwl_points).
+
+`tools/prbs7.py`: `python3 tools/prbs7.py [OUTDIR]` writes
+tests/cases/prbs7.txt (the 127 bits) and prbs7_pwl.spice, the normalised
+optical pattern as a PWL source `Vpat pat 0` at 1.25 Gb/s with linear 80 ps
+20-80 % edges (133.3 ps 0-100 %) centred on the bit boundaries, repeating
+(r=0).
+
+`benches/eye.py`: the eye deck writes v(outp,outn) over three pattern
+periods and a few bits; the first two settle and the third is measured.
+More light raises v(outp,outn), so a '1' must sample high and an inverted
+output reads as a closed eye. A missing, short or unparsable waveform, a
+pattern that isn't 0s and 1s or a non-finite sample exits non-zero with no
+figure.
+
+`tests/test_bench_decks.py`: the ac, noise and dac_steps benches' control
+sections run unchanged in ngspice on stand-ins (ideal elements in place of
+rx_frontend, the photodiode and the LA) whose transimpedance, noise or trim
+steps are known.
+
+`tests/test_cc_pattern.py`: layout/cc_pattern.tcl under tclsh: counts,
+mirror symmetry, centroids, dummies and refusal of a garbled count.
+
+`tests/test_dac_mono.py`: dac_mono's control section runs unchanged on ideal
+DACs that set dp and dn from the six trim pins, in place of trim_dac, its
+loads and its reference diode.
+
+`tests/test_eye.py`: benches/eye.py measures synthetic NRZ waveforms whose
+opening is known.
+
+`tests/test_flow_reports.py`: flow/reports.tcl under tclsh: a known timing
+report gives its numbers, the worst of two corners is found in both orders,
+the route's violations are counted from the DRC report and the metrics, and
+a missing, garbled or disagreeing report raises.
+
+`tests/test_logic.py`: tb/run_logic.sh on the product RTL and on mutants
+that each must be caught by the right figure, and its refusal of a run that
+can't compile, can't find Icarus or stops early; flow/run_flow.tcl must
+refuse to start without the flow or openroad.
+
+`tests/test_model.py`: model/zt.py's equations and model/bench.py's PRBS eye
+on synthetic data whose answers are known.
+
+`tests/test_model_runner.py`: a stand-in `ngspice` (a small Python script
+first on PATH) writes results whose model is known; one test runs the real
+ngspice on an RC to pin down the wrdata format that the reader expects.
+
+`tests/test_trim.py`: the search on stand-ins whose offset and LSB are known
+(StandIn), and the session on a fake pipe and on tiny real decks.
