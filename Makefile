@@ -9,6 +9,8 @@
 #                   datasheet plot doc/offset_trim.png, outside CI and make test
 #   make nf-mismatch  how the kit's mismatch scales with fingers (outside CI)
 #   make logic, flow, flow-plot   the trim register (see its section below)
+#   make long-run   the whole PRBS15 period on the transistors at tt and ss_hot,
+#                   with the model's PRBS15 eye beside it (outside CI, hours)
 #   make model-plots  the model's datasheet plots at tt (doc/zt_model_tt.png,
 #                   doc/noise_density.png, doc/eye_prbs15.png), outside CI
 SHELL      := /bin/bash
@@ -123,6 +125,21 @@ crossings: setup netlists layout
 	echo "---- build/crossings/table.md"; cat build/crossings/table.md; \
 	echo "---- build/crossings/values.csv"; cat build/crossings/values.csv; \
 	echo "crossings: $$(( $$(date +%s) - start )) s, signoff sim exit status $$rc"; \
+	exit $$rc
+
+# ---- the long transistor run: the whole PRBS15 period at 37.5 uA average on
+# the transistors at tt and ss_hot (benches/eye_long.sp, about two hours a
+# corner), and the model's PRBS15 eye at the same corners; outside CI. The
+# exit status is signoff's.
+LONG_RUN := build/long_run
+.PHONY: long-run
+long-run: setup netlists layout
+	@mkdir -p $(LONG_RUN); start=$$(date +%s); \
+	$(PY) tools/prbs15_pwl.py $(LONG_RUN)/prbs15_pwl.spice || exit 1; \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/long/rx_frontend.toml eye_long model \
+	  --corner tt,ss_hot --samples 0 -j 4 --out $(LONG_RUN)/run \
+	  2>&1 | tee $(LONG_RUN)/sim.log; rc=$${PIPESTATUS[0]}; \
+	echo "long-run: $$(( $$(date +%s) - start )) s, signoff sim exit status $$rc"; \
 	exit $$rc
 
 # ---- the trim's datasheet plot: once, outside CI and make test ----

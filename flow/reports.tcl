@@ -74,3 +74,17 @@ proc flow_route_violations {drc_report metrics_json} {
     }
     return $count
 }
+
+# The reset test's log (tb/trim_reg_reset_tb.sv run on the routed netlist):
+# exactly one line "reset_unknowns = N", N a count. Returns N.
+proc flow_reset_unknowns {log} {
+    set text [flow_read_file $log]
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^reset_unknowns = *(.*)$} $line -> value]} { lappend found [string trim $value] }
+    }
+    if {[llength $found] != 1} { error "$log: [llength $found] reset_unknowns lines, not one" }
+    set n [lindex $found 0]
+    if {![string is integer -strict $n] || $n < 0} { error "$log: reset_unknowns '$n' is not a count" }
+    return $n
+}

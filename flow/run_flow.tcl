@@ -78,6 +78,24 @@ set worst [flow_worst_slacks $timed]
 if {[catch {flow_route_violations [file join $reports_dir 5_route_drc.rpt] \
                 [file join $logs 5_2_route.json]} violations]} { fail $violations }
 
+# Run the reset test on the routed netlist, with the kit's cell models in
+# Icarus (functional, a unit delay a cell: each look waits LOOK_NS)
+foreach tool {iverilog vvp} {
+    if {[auto_execok $tool] eq ""} { fail "$tool is not on PATH" }
+}
+set gl [file join $results 6_final.v]
+if {![file isfile $gl]} { fail "the flow wrote no $gl" }
+set cells_v [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+set gl_vvp [file join $work reset_routed.vvp]
+set gl_log [file join $work reset_routed.log]
+if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DLOOK_NS=5 -o $gl_vvp \
+        [file join $cells_v primitives.v] [file join $cells_v sky130_fd_sc_hd.v] $gl \
+        [file join $root tb trim_reg_reset_tb.sv] >& [file join $work reset_routed.compile.log]}]} {
+    fail "the reset test does not compile on the routed netlist (see [file join $work reset_routed.compile.log])"
+}
+if {[catch {exec vvp -n $gl_vvp >& $gl_log}]} { fail "the reset test failed on the routed netlist (see $gl_log)" }
+if {[catch {flow_reset_unknowns $gl_log} reset_unknowns]} { fail $reset_unknowns }
+
 # Size, for the record: standard cells without fill and taps, and the die.
 set metrics [flow_read_file [file join $logs 6_report.json]]
 set cells "?"; set die "?"
@@ -93,3 +111,4 @@ puts [format "flow: worst setup at %s, worst hold at %s" \
 puts [format "setup_slack_ns = %.4f" [dict get $worst setup]]
 puts [format "hold_slack_ns = %.4f" [dict get $worst hold]]
 puts "route_violations = $violations"
+puts "reset_unknowns_routed = $reset_unknowns"

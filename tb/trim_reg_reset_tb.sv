@@ -1,12 +1,10 @@
-// Reset test for trim_reg: after reset, no output may be X or Z.
-// During reset, load and code are left undriven (code floats as Z, load is
-// an uninitialised X), and the clock runs: a fair tester gives them no value
-// yet. After release, load is driven low and code stays undriven. Each bit of
-// trim is checked with $isunknown right after rst_n falls (before any clock
-// edge), on every edge while reset is held, right after release, and on the
-// edges that follow with load low. Prints "reset_unknowns = N": the number
-// of trim bits that were X or Z at any of those checks.
+// trim_reg_reset_tb: trim_reg's reset test
 `timescale 1ns / 1ps
+// wait this long after a reset edge before looking: 0.5 ns on the RTL; the
+// routed netlist's cell models take a unit delay a cell (the flow passes 5)
+`ifndef LOOK_NS
+`define LOOK_NS 0.5
+`endif
 module trim_reg_reset_tb;
 
     localparam real T_CLK = 20.0;          // 50 MHz, the flow's clock
@@ -24,6 +22,7 @@ module trim_reg_reset_tb;
     logic [5:0] unknown = '0;              // bits seen X or Z after reset
     int checks = 0;
 
+    // Mark every trim bit that is X or Z now.
     task automatic look(input string what);
         checks++;
         for (int i = 0; i < 6; i++)
@@ -35,19 +34,22 @@ module trim_reg_reset_tb;
     endtask
 
     initial begin
-        // Power-up with rst_n unknown for a while, over a clock edge.
+        // Power up with rst_n unknown for a while, over a clock edge.
         #15 rst_n = 1'b0;                  // between edges (5 ns after one)
-        #0.5 look("right after rst_n falls");
+        #(`LOOK_NS) look("right after rst_n falls");
         repeat (3) begin @(posedge clk); #1 look("reset held, clock running"); end
         #4 rst_n = 1'b1;                   // released between edges
-        #0.5 look("right after release");
+        #(`LOOK_NS) look("right after release");
+        // Drive load low after release; code stays undriven.
         load = 1'b0;
         repeat (4) begin @(posedge clk); #1 look("after release, load low"); end
+        // Print the figure: "reset_unknowns = N", the bits ever X or Z.
         $display("checks = %0d", checks);
         $display("reset_unknowns = %0d", $countones(unknown));
         $finish;
     end
 
+    // Stop a bench that never reaches its end.
     initial begin
         #10000;
         $display("trim_reg_reset_tb: did not finish");

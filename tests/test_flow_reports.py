@@ -1,7 +1,4 @@
-"""Reading the flow's reports (flow/reports.tcl, under tclsh): a known timing
-report gives its numbers, the worst of two corners is found in both orders,
-the route's violations are counted from the DRC report and the metrics, and
-a missing, garbled or disagreeing report raises."""
+"""Flow report reading tests."""
 import pathlib
 import subprocess
 
@@ -142,3 +139,33 @@ def test_two_violations(tmp_path):
 def test_route_report_problems_fail(tmp_path, report, metrics, why):
     with pytest.raises(RuntimeError, match=why):
         violations(tmp_path, report, metrics)
+
+
+def reset_unknowns(tmp_path, text):
+    log = tmp_path / "reset_routed.log"
+    log.write_text(text)
+    return int(tcl(f"puts [flow_reset_unknowns {{{log}}}]"))
+
+
+@pytest.mark.parametrize("n", [0, 3, 6])
+def test_reset_unknowns_known_count(tmp_path, n):
+    text = f"UNKNOWN 15.5 ns right after rst_n falls: trim[5] = x\nchecks = 9\nreset_unknowns = {n}\n"
+    assert reset_unknowns(tmp_path, text) == n
+
+
+@pytest.mark.parametrize("text", [
+    "checks = 9\n",                                        # no figure line
+    "reset_unknowns = 0\nreset_unknowns = 1\n",            # two figure lines
+    "reset_unknowns = x\n",                                # not a count
+    "reset_unknowns = -1\n",                               # negative
+    "reset_unknowns = \n",                                 # empty
+    "trim_reg_reset_tb: did not finish\n",                 # a bench that stopped
+])
+def test_reset_unknowns_garbled_fails(tmp_path, text):
+    with pytest.raises(RuntimeError):
+        reset_unknowns(tmp_path, text)
+
+
+def test_reset_unknowns_missing_file_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        tcl(f"flow_reset_unknowns {{{tmp_path / 'none.log'}}}")
