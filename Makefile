@@ -11,6 +11,7 @@
 #   make logic, flow, flow-plot   the trim register (see its section below)
 #   make long-run   the whole PRBS15 period on the transistors at tt and ss_hot,
 #                   with the model's PRBS15 eye beside it (outside CI, hours)
+#   make psrr-plot  the supply-rejection curves, doc/psrr.png (outside CI)
 #   make model-plots  the model's datasheet plots at tt (doc/zt_model_tt.png,
 #                   doc/noise_density.png, doc/eye_prbs15.png), outside CI
 SHELL      := /bin/bash
@@ -34,7 +35,7 @@ build/%.spice: cells/%.sch
 # ---- the drawn leaves: one Magic script each (layout/CELL.tcl, sourcing
 # layout/lib.tcl) into build/layout/CELL.gds; every script runs each time ----
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN   := tia_core out_buffer trim_dac
+DRAWN   := tia_core out_buffer trim_dac bias_tree
 .PHONY: layout
 layout:
 	@set -e; for c in $(DRAWN); do \
@@ -82,6 +83,14 @@ plots: eye
 	done
 	$(PY) tools/plot_zt.py --out doc/zt_corners.png \
 	  "tt 30 uA=build/zt_tt.txt" "ss_hot 30 uA=build/zt_ss_hot.txt" "ff_cold 30 uA=build/zt_ff_cold.txt"
+
+# ---- the datasheet's supply-rejection curves at three corners ----
+PSRR_RUNS := build/signoff/rx_frontend.sim.psrr/spec/psrr
+.PHONY: psrr-plot
+psrr-plot: setup netlists layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/rx_frontend.toml psrr --corner tt,ss_cold,ff_hot --samples 0 -j 3
+	$(PY) tools/plot_psrr.py --out doc/psrr.png \
+	  "tt=$(PSRR_RUNS)/tt/psrr.txt" "ss_cold=$(PSRR_RUNS)/ss_cold/psrr.txt" "ff_hot=$(PSRR_RUNS)/ff_hot/psrr.txt"
 
 # ---- the model's datasheet plots, from the model bench's run at tt ----
 MODEL_RUN := build/signoff/rx_frontend.sim.model/spec/model/tt

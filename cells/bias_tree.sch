@@ -461,24 +461,6 @@ C {devices/lab_pin.sym} 1640 1300 0 0 {name=l88 sig_type=std_logic lab=vp1u}
 C {devices/lab_pin.sym} 1680 1270 2 0 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 1300 2 0 {name=l90 sig_type=std_logic lab=vdd}
 T {MPrb2 1/16: irb2 unit, 10 nA; same rule as MNrb1; needs only about 0.1 V Vsd} 1640 1350 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2700 1000 0 0 {name=CW_vbn_buf
-m=1
-value=20f}
-C {devices/lab_pin.sym} 2700 970 0 1 {name=lw1 sig_type=std_logic lab=vbn_buf}
-C {devices/lab_pin.sym} 2700 1030 0 1 {name=lw2 sig_type=std_logic lab=vss}
-T {wire load (estimate): the tail gate line to both followers, about 150 um} 2740 990 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2700 1200 0 0 {name=CW_irb1
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2700 1170 0 1 {name=lw3 sig_type=std_logic lab=irb1}
-C {devices/lab_pin.sym} 2700 1230 0 1 {name=lw4 sig_type=std_logic lab=vss}
-T {wire load (estimate): the nA line to the core's RB1 replica} 2740 1190 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2700 1400 0 0 {name=CW_irb2
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2700 1370 0 1 {name=lw5 sig_type=std_logic lab=irb2}
-C {devices/lab_pin.sym} 2700 1430 0 1 {name=lw6 sig_type=std_logic lab=vss}
-T {wire load (estimate): the nA line to the core's RB2 replica} 2740 1390 0 0 0.15 0.15 {}
 T {Trim unit reference: the loop MNa-MNf holds v(vr) at Vgs(MNa) at 10 uA, so I_R = Vgs/Rdac; with the load resistors' poly, the trim step I_R x RD no longer follows the res corner.} 0 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1600 0 0 {name=MNa
 W=4

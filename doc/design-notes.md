@@ -405,6 +405,96 @@ dark only. Plot: doc/offset_trim.png.
     signoff/tia_core.toml --only drc,lvs` on the slipped script). The patch
     is now the two size lines alone.
 
+## Beyond the specification (power-down, supply rejection, every leaf drawn)
+
+### Lane power-down (pin pd) and its wake
+55. **The wake missed at ss_cold: 38 us, never settled** (`signoff sim
+    signoff/rx_frontend.toml wake --schematic`, 2026-12-22). While hold was
+    high, g2 stood 0.11 V above g3: the input's rise as the bias came up
+    kicked g2 through Cc1, and RB2's hold switch, a standard NMOS of W 0.42
+    with 1.62 V on its gate, sat at its threshold passing g3 (about 0.85 V
+    at ss_cold), so it could not pull g2 back; after hold fell, RB2 took the
+    step out over tens of us. Fix: MSR2 is an lvt NMOS of W 1 (the budget's
+    largest): 5.1 us at ss_cold.
+56. **Then ss_hot missed: 38 us**, with v(outp,outn) 11 mV from its
+    operating point at the run's end. When hold fell at 6.7 us, the feeds'
+    filtered gate vbpf was still settling (its filter Rf with MCf and the
+    feed gates is several time constants of about 0.7 us at ss_hot), so g0
+    still moved and g1, now held by Cc2, was left 1.6 mV behind, which RB1
+    then takes out with RB Cc: 20 to 43 us at the slow corners (f_lo 3.7 to
+    7.3 kHz), not the plan's 5 to 6 us. Every millivolt left at g1 is about
+    8 mV at the outputs, so the hold must hand over a bias settled to about
+    0.2 mV. Fix: MSRf (lvt NMOS 1/0.15) shorts Rf while hold is high, so the
+    feeds settle with vbp in well under 1 us: 2.0 us at ss_hot.
+57. **Then ff_hot missed: 38 us.** With Rf shorted, vbpf equals vbp during
+    hold; after hold fell it rose 1.1 mV, moving the feeds, and RB1 took
+    that out slowly. Cause: vbpf's own pd pull-up (a PMOS of 1/0.15 off with
+    0.9 V across it) leaked about 10 nA at 100 C through Rf's 95 kohm. Fix:
+    the pull-up is gone; in pd, MSRf (on while hold is high) passes vbp's
+    pull-up to vbpf. Wake 1.5 to 3.9 us on the schematic, 4.7 to 7.7 us
+    with the drawn core (extracted; the other leaves schematic then).
+58. **Measured, holding:** hold lasts 3.43 (ff_hot) to 5.64 us (ss_cold);
+    the macro's own supply current in pd is at most 0.99 uA (ff_hot, a
+    full-scale code; 0.0001 to 0.02 uA at the other corners); the reference
+    pin sinks its whole 20 uA in pd (`pdown`, schematic).
+
+### Supply rejection (the bench psrr)
+59. **Supply rejection missed its -15 dB budget** (project row `psrr`).
+    First run (schematic, 2026-12-22): -8.1 dB at tt and -5.4 dB at ss_cold,
+    the worst at 1 GHz. Probing v(in), v(g0) and the differential output
+    with one node at a time held to a rail by 1 F showed the mechanism: a
+    ripple current into `in` is signal, amplified by the whole
+    transimpedance. At 1 GHz it came from the feed cascode MPc1's drain
+    junction to its n-well on vdd (about 0.1 pF on g0), through M0 into
+    `in`; at 10 kHz from M1's output conductance (dp follows vdd through
+    RD1, so I1 moves and `in` with it), from the feeds' supply sensitivity,
+    and from vcas, which tracks vdd through the divider by design (0.2 V/V).
+    Attempt 1 (the first run): -8.1 dB (tt), -5.4 dB (ss_cold).
+    Attempt 2: MPc1 and MPc2 in n-wells of their own on their sources, and
+    Cvpc (2 pF) holding their gate vpc to vdd: -14.8 (tt), -10.7 (ss_cold,
+    at 10 kHz), -9.8 (ss_hot, at 1 GHz), -15.8 (ff_cold), -16.9 dB (ff_hot).
+    What is left: `in` still moves 1.5 to 3.5 % of the ripple. Holding
+    `in` ideally would leave about -26 dB at 10 kHz; holding vcas ideally
+    gains 2.5 dB; holding vbpf to vdd ideally gains 5.5 dB at 10 kHz at
+    ss_cold. A cascode on M1 would take M1's output conductance out, but it
+    needs about 0.2 V of the 0.53 V that M1 has at ss_hot (headroom_m1, at
+    least 0.3 V) and redraws the core; not tried. The row stays in
+    `signoff/pending` with its best figure until a third attempt.
+
+### The leaves drawn
+60. **mos_row found no gates in a low-Vt device** ("13 columns, 0 gates",
+    out_buffer's MF). Magic saves low-Vt gates as the layers nmoslvt and
+    pmoslvt. Fix: layout/lib.tcl's mos_row reads those layers too.
+61. **trim_dac: bit 4's units were unconnected** in the first drawing: LVS
+    failed with 16 unmatched drains and the row dac_monotonic read -37 to
+    -49 mV, so the row catches a broken array. Cause: `dict lappend` on a
+    nested key stored the net name as a list, and bit 4's metal-2 bars were
+    lost. Fix: bars keyed by "row net".
+62. **trim_dac: sh carries 12.6 fF of wiring against the 2 fF estimate**: it
+    runs about 31 um over the unit array from the switches below to the sign
+    pair above. At dp (s = 1, ss_hot, small signal) that is 5.9 fF at 1 GHz
+    against 5.2 fF on the schematic without wire loads. Kept; trimming each
+    metal-2 bar to its own net's span first cut the bit nodes' wiring from 8
+    to 38 fF to 5.5 to 30 fF.
+63. **bias_tree: the first drawing was 145.7 um wide** (budget 140): the
+    poly bars' pitch had been set at width + 0.31 um. Fix: the generator's
+    own pitch (width + 0.21 um) and 1 um gaps between resistors: 135.85 x
+    134.0 um. The MIM generator's plates are found from its mimcapcontact
+    and via3 layers (the .mag holds no metal-4 plate of its own).
+64. **tia_core's hold switches: the script stopped** ("wrong # args: should
+    be switch name model ..."): a procedure named `switch` had replaced Tcl's
+    own command, which lib.tcl's `via` uses. Fix: the procedure is holdsw.
+    Then DRC met1.6 (least metal-1 area) on the switches' unused gate pads;
+    fix: each unused pad grows outward to 0.116 um2.
+
+### The reset test on the routed netlist
+65. **The reset test read 6 unknown outputs on the routed netlist** (Icarus,
+    the kit's functional cell models with a unit delay a cell): its first
+    look comes 0.5 ns after rst_n falls, before the reset buffer and the
+    flop's unit delays have passed. Fix: the test waits LOOK_NS after a
+    reset edge, 0.5 ns on the RTL as before and 5 ns on the routed netlist
+    (the flow bench passes it): 0 unknown outputs.
+
 ## Notes moved from the sources' openings
 
 `model/__init__.py`: model/zt.py holds the equations, model/runner.py the
