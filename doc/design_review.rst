@@ -3,13 +3,14 @@ Review table
 
 Each finding of the design review of the plan ("Design review of the
 rx_frontend plan", sections Serious findings and Lesser findings), of the
-second review of the plan, and of the reviews of the first landing and of
-the drawn core (second landing), with the
+second review of the plan, of the reviews of the first landing and of
+the drawn core (second landing), and of the review of the plan beyond the
+specification (section "Review of the plan beyond the specification"), with the
 failing case, its severity, the fix (or the reason for none), the test or run
 that covers it, and its state. A state names the run that gave it and says
 whether its figures come from the schematic or the extracted layout;
 "planned" would mean that the part it guards is not built yet and the
-finding stands in ``signoff/pending``; no finding is planned now.
+finding stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -272,4 +273,69 @@ finding stands in ``signoff/pending``; no finding is planned now.
        ``flow``
      - met: setup 13.80 ns (slow), hold 0.189 ns (fast), 0 route
        violations (``signoff sim signoff/rx_frontend.toml flow``, 2026-12-22)
-
+   * - R8
+     - ss_cold and ss_hot: g0 sits at 1.13 to 1.25 V, where an NMOS hold
+       switch with 1.62 V on its gate is off; g1 is left about 0.11 V low
+       when hold falls and RB1 recharges Cc2 at its nA: wake about 29 us
+     - serious
+     - a transmission gate at RB1 (MSR1N on ``hold``, MSR1P on ``hold_b`` in
+       an n-well joined to RB1's on g0); at RB2 an NMOS, made lvt (W 1) once
+       a standard one was seen at its threshold passing g3 at ss_cold (design
+       notes, item 55); the feed filter Rf shorted while ``hold`` is high
+       (items 56, 57)
+     - project row ``wake_time`` (at most 20 us, every corner) on ``wake``,
+       and ``hold_time`` (3 to 10 us)
+     - met: wake 8.3 (ff_hot) to 11.4 us (ss_cold); hold 4.0 to 6.1 us
+       (every leaf extracted, the top level from its SPICE; ``signoff sim signoff/rx_frontend.toml wake pdown psrr ac dark --samples 0``, 2026-12-22)
+   * - R9
+     - every corner: the fixture's 20 uA reference came from the macro's own
+       supply source, and in pd the macro sinks it, so the pd current read
+       20 uA plus leakage against a 10 uA budget
+     - serious
+     - the fixture feeds the reference from a supply of its own (``Vref``);
+       the pd bench prints the reference pin's current beside the macro's;
+       the datasheet tells the integrator to gate the reference at its
+       origin; ``dark``'s power still counts the reference that the macro
+       sinks
+     - project row ``pd_supply_current`` (at most 10 uA, every corner) on
+       ``pdown``, which also prints ``iref_pd_ua``
+     - met: at most 0.99 uA (ff_hot, a full-scale code; at most 0.02 uA at
+       the other corners); the reference pin sinks 20 uA in pd (every leaf extracted, the top level from its SPICE; ``signoff sim signoff/rx_frontend.toml wake pdown psrr ac dark --samples 0``, 2026-12-22)
+   * - beyond the specification, lesser 1
+     - charge injection of the hold switches when ``hold`` falls: about 0.8
+       fC at ff_hot for W 1 um, 0.3 mV at g2, 1.6 mV at the outputs,
+       decaying with RB Cc
+     - lesser
+     - switches at W 0.42 (RB1's pair, whose charges partly cancel) and W 1
+       (RB2's); the outputs settle within the wake row's 2 mV
+     - ``wake_time`` on ``wake`` (the settling is read after ``hold`` falls)
+     - met, as R8; RB Cc is 20 to 43 us at the slow corners, not the plan's
+       5 to 6 us, so a step left at g1 when hold falls costs time: the
+       bias is settled before it falls (design notes, item 56)
+   * - beyond the specification, lesser 2
+     - in pd the gate lines were pulled but not the feeds ib1, ib2: the big
+       PMOS feeds' leakage would be mirrored into M1 and M2
+     - lesser
+     - MSib1 and MSib2 pull ib1 and ib2 to vss in pd; the feeds' gate lines
+       go to vdd (vbp by MPSvbp; vbpf through MSRf while ``hold`` is high)
+     - ``pd_supply_current`` on ``pdown``
+     - met: at most 0.99 uA (every leaf extracted, the top level from its SPICE; ``signoff sim signoff/rx_frontend.toml wake pdown psrr ac dark --samples 0``, 2026-12-22)
+   * - beyond the specification, lesser 3
+     - drawing the leaves and adding switches re-deals the fixed-seed
+       mismatch draws: ``offset_sigma`` (at most 20 mV) may read above it
+     - lesser
+     - a miss is mended in the matching, never in the seeds or the row
+     - project row ``offset_sigma`` (30 samples, ss_cold and ss_hot) on
+       ``dark``; locked rows ``offset_trimmed`` and ``zt_mismatch``
+     - see the state in signoff run's table of this tree (README); filled in
+       below once run
+   * - beyond the specification, supply rejection
+     - the project's own budget: at most -15 dB from vdd to v(outp,outn), 10
+       kHz to 1 GHz, every corner and 30 samples at the slow corners
+     - serious for the budget, no locked row
+     - two attempts (design notes, item 59): the feeds' cascodes in wells of
+       their own and vpc held to vdd by 2 pF
+     - project rows ``psrr`` and ``psrr_mismatch`` on ``psrr``
+     - not met, in ``signoff/pending``: -9.1 (tt) to -5.9 dB (ss_hot), the
+       worst at 1 GHz with every leaf extracted (-14.8 to -9.8 dB on the
+       schematic) (every leaf extracted, the top level from its SPICE; ``signoff sim signoff/rx_frontend.toml wake pdown psrr ac dark --samples 0``, 2026-12-22)

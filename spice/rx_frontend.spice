@@ -11,11 +11,4 @@ Xbias iref ib1 ib2 irb1 irb2 vcas vbn_buf vbn_dac pd hold hold_b vdd vss bias_tr
 Xbufp dp outp vbn_buf vdd vss out_buffer
 Xbufn dn outn vbn_buf vdd vss out_buffer
 Xdac dp dn m0 m1 m2 m3 m4 s vbn_dac vdd vss trim_dac
-* wire loads (estimate) between the blocks: about 30 um of metal 2 at each
-* load node, core to follower and DAC; 60 um for each bias line
-CWdp  dp  vss 5f
-CWdn  dn  vss 5f
-CWib1 ib1 vss 8f
-CWib2 ib2 vss 8f
-CWvcas vcas vss 8f
 .ends rx_frontend
