@@ -2,7 +2,7 @@
 #   make netlists   leaf netlists from the xschem schematics into build/
 #   make eye        the main job: PRBS7 eyes at typical for 30, 37.5 and 300 uA, with a plot
 #   make layout     the drawn leaves' layouts (Magic) into build/layout/CELL.gds
-#   make layout-plot  its picture, doc/tia_core_layout.png
+#   make layout-plot  the pictures of the core and of the macro, doc/*_layout.png
 #   make test       what CI runs: unit tests, then signoff on each configuration
 #   make crossings  the block benches once at the crossings, outside CI and make test
 #   make trim-plots the trim over 30 mismatch samples at ss_cold and ss_hot, and its
@@ -51,6 +51,8 @@ layout-plot: layout
 	@test -n "$(KLAYOUT_PY)" || { echo "set PYTHON_EXE (or KLAYOUT_PY) to a Python with the klayout module"; exit 1; }
 	$(KLAYOUT_PY) tools/plot_layout.py --gds build/layout/tia_core.gds \
 	  --lyp $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp --out doc/tia_core_layout.png
+	$(KLAYOUT_PY) tools/plot_layout.py --gds build/layout/rx_frontend.gds \
+	  --lyp $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp --out doc/rx_frontend_layout.png --width 900
 
 # ---- Python for the project's own scripts and tests: a venv inside build/ ----
 VENV   := build/venv

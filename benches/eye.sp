@@ -18,7 +18,7 @@ Rpat pat 0 1meg
 .control
 set num_threads=1
 save outp outn
-tran 5p 308.8n 0 10p
+tran 10p 308.8n 0 20p
 let vd = v(outp) - v(outn)
 wrdata eye.txt vd
 let vc = (v(outp) + v(outn)) / 2

@@ -6,7 +6,10 @@ A hard macro for chip-to-chip optical I/O. You connect one photodiode to
 for a limiting amplifier: at least 56 dBohm of differential transimpedance
 over at least 700 MHz, for 1.25 Gb/s lanes, from 30 to 300 uA of average
 photocurrent. Six static pins trim the differential output offset in
-production; ``trim_reg``, a small register in standard cells, holds them.
+production; ``trim_reg``, a small register in standard cells, holds them. A
+seventh static pin, ``pd``, switches a lane that an array does not use off
+(under 1 uA) and wakes it in under 20 us. The macro is drawn: 239.3 x 168.3
+um, with a LEF from its layout and a Verilog view of its ports.
 
 The input stage is a common-gate / common-source pair whose gains add through
 a capacitor cross-coupling (gm-boosting), with a modified floating bias: after
@@ -24,11 +27,16 @@ Where the figures come from
 Every figure names its run and says where it comes from:
 
 extracted
-    ngspice on the transistors: the input core ``tia_core`` from its drawn
-    layout (Magic extraction, capacitance only), the other cells
-    (``bias_tree``, ``out_buffer``, ``trim_dac``) and the top level from their
-    schematics with estimated wire loads. SKY130 models of the kit in
-    ``$PDK_ROOT``, one ngspice thread a run, fixed mismatch seeds.
+    ngspice on the transistors of the drawn macro: ``layout/rx_frontend.tcl``
+    places and wires the four drawn leaves (``tia_core``, ``bias_tree``,
+    ``out_buffer`` twice, ``trim_dac``), and every whole-circuit bench
+    simulates the whole macro's Magic extraction (capacitance only, the
+    wiring between the leaves included); the block benches simulate the
+    leaves' own extractions. SKY130 models of the kit in ``$PDK_ROOT``, one
+    ngspice thread a run, fixed mismatch seeds.
+schematic
+    the same benches on the schematics (``signoff sim ... --schematic``),
+    where a figure says so.
 model
     the numpy model of ``model/``, whose gain, poles and noise are fitted at
     each corner to block runs of the same extracted netlists.
@@ -99,7 +107,8 @@ rx_frontend (the macro; ports in this order in ``spice/rx_frontend.spice``):
      - analog current
      - 0.65 to 0.67 V (operating points, tt, ss_hot, ff_cold)
      - 20 uA into the pin from your reference (an NMOS diode to ``vss``
-       inside)
+       inside); in power-down the macro still sinks it, through a switch to
+       ``vss``, so gate the reference at its origin for the full saving
    * - ``m0`` .. ``m4``
      - input
      - static logic
@@ -112,11 +121,17 @@ rx_frontend (the macro; ports in this order in ``spice/rx_frontend.spice``):
      - 0 or ``vdd``
      - trim sign: 1 moves ``outp`` down against ``outn``; drive from
        ``trim[5]``
+   * - ``pd``
+     - input
+     - static logic
+     - 0 or ``vdd``
+     - power-down, high = off (see Power-down); gates only; tie low for a
+       lane in use
    * - ``vdd``
      - supply
      - power
      - 1.62 to 1.98 V
-     - the macro's supply; 5.5 mW at tt
+     - the macro's supply; 5.5 mW at tt, under 1 uA in power-down
    * - ``vss``
      - supply
      - ground
@@ -289,7 +304,8 @@ Typical curves
 .. figure:: tia_core_layout.png
    :width: 50 %
 
-   The input core as drawn: 79.6 x 94.8 um (``make layout-plot``).
+   The input core as drawn, with its hold switches: 79.6 x 94.8 um (``make
+   layout-plot``).
 
 .. figure:: trim_reg_layout.png
    :width: 40 %
@@ -386,6 +402,104 @@ The ``logic`` bench (``tb/run_logic.sh [RTL files ...]``, by default
 benches in Icarus and prints ``failures = N`` and ``reset_unknowns = N``. It
 exits non-zero when a bench does not compile or run, stops before its end or
 prints no single figure line.
+
+Power-down
+----------
+
+``pd`` high switches the lane off. ``bias_tree`` sinks the reference at
+``iref`` to ``vss`` and pulls every bias line to its off rail (the NMOS gate
+lines and the feeds ``ib1``, ``ib2`` to ``vss``, the PMOS gate lines to
+``vdd``, the ``vcas`` divider opened), so every current of the macro stops;
+no line is left floating. In ``tia_core`` the hold switches short RB1 and
+RB2. What the pins do in power-down (``pdown`` bench, extracted, dark, trim
+code 0 and both full-scale codes):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - pin
+     - in power-down
+   * - ``vdd``
+     - the macro's own supply current: at most 0.99 uA (ff_hot, a full-scale
+       code); 0.0005 to 0.02 uA at the other corners (row
+       ``pd_supply_current``, at most 10 uA)
+   * - ``iref``
+     - still sinks the whole 20 uA of your reference (``pdown.iref_pd_ua``),
+       at about 20 mV: a reference shared by several lanes sees no pin pushed
+       out of compliance. Gate the reference at its origin for the full
+       saving.
+   * - ``in``
+     - Rs (about 285 ohm) to ``vss``; the photocurrent flows to ``vss``
+       through it
+   * - ``outp``, ``outn``
+     - the followers' tails are off and their gates sit at ``vdd`` through
+       RD: both outputs float up toward ``vdd`` less a threshold, together,
+       so the LA sees no differential signal
+   * - ``m0`` .. ``m4``, ``s``
+     - gates only; keep them as they are: the trim code holds across
+       power-down
+
+Wake: ``pd`` falls, the bias comes up, and ``hold`` keeps RB1 and RB2
+shorted for 4.0 to 6.1 us (a tenth of a microamp of the reference charging a
+0.6 pF capacitor to an inverter's threshold; row ``hold_time``, 3 to 10 us),
+so the coupling capacitors' gates follow the bias instead of charging
+through RB's nanoamps (about 1.75 ms). The ``wake`` bench releases ``pd``
+and reads the time until v(outp, outn) is within 2 mV and the supply current
+within 1 % of an operating point with ``pd`` low: 8.3 (ff_hot) to 11.4 us
+(ss_cold) (row ``wake_time``, at most 20 us; ``signoff sim
+signoff/rx_frontend.toml wake pdown``, 2026-12-22, every leaf extracted). The
+reference loop that sets the trim unit's current starts from zero current
+each time; the wake row is its start-up check.
+
+Supply rejection
+----------------
+
+The ``psrr`` bench puts 1 V ac on ``vdd`` only (the LA and the reference on
+their own supplies), dark, code 0, and reads \|v(outp, outn) / v(vdd)\| from
+10 kHz to 1 GHz. It does not meet the project's budget of -15 dB (rows
+``psrr`` and ``psrr_mismatch``, listed as unmet in ``signoff/pending``):
+the largest value is -9.0 dB at tt and -5.9 dB at ss_hot, at 1 GHz; -15.0
+dB at tt and -10.6 dB at ss_cold at 10 kHz (extracted macro, 2026-12-22).
+Ripple on ``vdd`` reaches the input through the feed ``ib1`` (its current
+moves with the supply, and at high frequency its cascode's capacitance
+couples it), and through M1's output conductance; once at ``in`` it is
+amplified like the signal (design notes, item 59). Filter the macro's
+supply: 10 mVpp of ripple at 1 GHz gives up to 5 mVpp at the outputs at
+ss_hot, against an eye of at least 18 mV at 50 uA peak-to-peak.
+
+.. figure:: psrr.png
+   :width: 80 %
+
+   \|v(outp, outn) / v(vdd)\| at tt, ss_cold and ff_hot, dark, code 0
+   (extracted macro; ``make psrr-plot``, ``psrr`` bench).
+
+Layout and views
+----------------
+
+.. figure:: rx_frontend_layout.png
+   :width: 100 %
+
+   The macro as drawn: 239.3 x 168.3 um (``make layout-plot``). West to
+   east: ``tia_core`` (its coupling capacitors at the top), the two
+   followers and ``trim_dac`` under it, ``bias_tree``, the supply spines.
+
+- Outline 239.26 x 168.285 um (LEF ``SIZE``), origin at the lower left.
+- ``in``: west edge, metal 2, y = 123.0 um, the shortest wire to the core
+  (3.0 fF of wire).
+- ``outp``, ``outn``: east edge, metal 5, side by side at y = 54.6 and 58.0
+  um.
+- ``m0`` .. ``m4``, ``s``: south edge, metal 3, x = 39.1 to 57.1 um;
+  ``iref`` and ``pd``: south edge, metal 3, x = 109.8 and 116.8 um.
+- ``vdd``, ``vss``: metal-5 straps across the macro and metal-4 spines on the
+  east edge, with pins at x = 234.3 and 237.3 um on the south edge.
+- Wire between the leaves (the macro's extraction less the leaves' own):
+  3.0 fF at ``in``, 8.7 fF at ``dp`` and 9.2 fF at ``dn`` (5 % apart).
+- Views: ``make layout`` writes ``build/layout/rx_frontend.gds`` and the LEF
+  ``build/layout/rx_frontend.lef`` (Magic's ``lef write``, checked by the
+  macro's sign-off: pins on their own net's metal, all metal under a pin or
+  an obstruction); ``views/rx_frontend.v`` gives the ports and their
+  directions for a Verilog netlist (no behaviour), in the SPICE top's order.
 
 What the model shows, and what it cannot
 ----------------------------------------

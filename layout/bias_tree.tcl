@@ -89,33 +89,20 @@ set X0 0.0          ;# the rows start here
 # diffusion's extent, its gate contacts {x y} and a MIM's plate contacts
 # {layer x1 y1 x2 y2} (top plate: mimcapcontact; bottom plate: via3), in um
 proc dinfo {cell} {
-    set f [open $cell.mag]
-    set layer ""; set unit 0.01
     set cx {}; set cy1 1e9; set d {1e9 1e9 -1e9 -1e9}; set pads {}; set m4 {}
-    while {[gets $f line] >= 0} {
-        if {[lindex $line 0] eq "magscale"} {
-            set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
-        } elseif {[string match "<< * >>" $line]} {
-            set layer [lindex $line 1]
-        } elseif {[lindex $line 0] eq "rect"} {
-            lassign [lmap v [lrange $line 1 4] {expr {$v * $unit}}] a b c e
-            if {$layer in {ndiffc pdiffc}} {
-                lappend cx [expr {($a + $c) / 2.0}]; set cy1 [expr {min($cy1, $b)}]
-            }
-            if {$layer in {ndiff pdiff ndiffc pdiffc}} {
-                lassign $d p q r s
-                set d [list [expr {min($p,$a)}] [expr {min($q,$b)}] [expr {max($r,$c)}] [expr {max($s,$e)}]]
-            }
-            if {$layer eq "polycont"} { lappend pads [list [expr {($a + $c) / 2.0}] [expr {($b + $e) / 2.0}]] }
-            if {$layer in {mimcapcontact via3}} { lappend m4 [list $layer $a $b $c $e] }
+    foreach r [mag_rects $cell] {
+        lassign $r layer a b c e
+        if {$layer in {ndiffc pdiffc}} {
+            lappend cx [expr {($a + $c) / 2.0}]; set cy1 [expr {min($cy1, $b)}]
         }
+        if {$layer in {ndiff pdiff ndiffc pdiffc}} {
+            lassign $d p q r2 s2
+            set d [list [expr {min($p,$a)}] [expr {min($q,$b)}] [expr {max($r2,$c)}] [expr {max($s2,$e)}]]
+        }
+        if {$layer eq "polycont"} { lappend pads [list [expr {($a + $c) / 2.0}] [expr {($b + $e) / 2.0}]] }
+        if {$layer in {mimcapcontact via3}} { lappend m4 [list $layer $a $b $c $e] }
     }
-    close $f
-    set u {}
-    foreach x [lsort -real $cx] {
-        if {[llength $u] == 0 || $x - [lindex $u end] > 0.01} { lappend u $x }
-    }
-    return [list $u $cy1 $d $pads $m4]
+    return [list [uniq_x $cx] $cy1 $d $pads $m4]
 }
 
 # ---- rows of small devices: cells, x places and terminals (y from the row's base) ----

@@ -115,47 +115,51 @@ proc device {name drawproc params} {
     load $TOP -silent
     return $cell
 }
-# read the x centres (um, from the cell's origin) of one layer's rectangles in
-# a saved cell: the columns (diffusion contacts) and fingers (gates) as drawn
-proc xcentres {cell layers} {
+# read a saved cell's rectangles: a list of {layer x1 y1 x2 y2}, in um from its origin
+proc mag_rects {cell} {
     set f [open $cell.mag]
-    set on 0
-    set xs {}
+    set layer ""
     set unit 0.01                     ;# lambda is 10 nm unless the file says otherwise
+    set r {}
     while {[gets $f line] >= 0} {
         if {[lindex $line 0] eq "magscale"} {
             set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
         } elseif {[string match "<< * >>" $line]} {
-            set on [expr {[lsearch $layers [lindex $line 1]] >= 0}]
-        } elseif {$on && [lindex $line 0] eq "rect"} {
-            lassign [lrange $line 1 4] x1 y1 x2 y2
-            lappend xs [expr {($x1 + $x2) * $unit / 2.0}]
+            set layer [lindex $line 1]
+        } elseif {[lindex $line 0] eq "rect"} {
+            lappend r [concat [list $layer] [lmap v [lrange $line 1 4] {expr {$v * $unit}}]]
         }
     }
     close $f
+    return $r
+}
+# sort a list of x and drop those within 10 nm of the one before
+proc uniq_x {xs} {
     set u {}
     foreach x [lsort -real $xs] {
         if {[llength $u] == 0 || $x - [lindex $u end] > 0.01} { lappend u $x }
     }
     return $u
 }
+# read the x centres of one layer's rectangles in a saved cell: the columns
+# (diffusion contacts) and fingers (gates) as drawn
+proc xcentres {cell layers} {
+    set xs {}
+    foreach r [mag_rects $cell] {
+        lassign $r layer x1 y1 x2 y2
+        if {[lsearch $layers $layer] >= 0} { lappend xs [expr {($x1 + $x2) / 2.0}] }
+    }
+    return [uniq_x $xs]
+}
 # read the gate contacts of a saved cell: {x side} with side 1 above the diffusion, -1 below
 proc gatepads {cell} {
-    set f [open $cell.mag]
-    set on 0
-    set unit 0.01
     set pads {}
-    while {[gets $f line] >= 0} {
-        if {[lindex $line 0] eq "magscale"} {
-            set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
-        } elseif {[string match "<< * >>" $line]} {
-            set on [expr {[lindex $line 1] eq "polycont"}]
-        } elseif {$on && [lindex $line 0] eq "rect"} {
-            lassign [lrange $line 1 4] x1 y1 x2 y2
-            lappend pads [list [expr {($x1 + $x2) * $unit / 2.0}] [expr {$y1 + $y2 > 0 ? 1 : -1}]]
+    foreach r [mag_rects $cell] {
+        lassign $r layer x1 y1 x2 y2
+        if {$layer eq "polycont"} {
+            lappend pads [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 + $y2 > 0 ? 1 : -1}]]
         }
     }
-    close $f
     return $pads
 }
 # place a cell's origin at x y, turned by orient (0 90 180 270, or h v for a flip)

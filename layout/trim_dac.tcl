@@ -27,32 +27,19 @@ begin_cell trim_dac
 # common y span, its fingers' x, and its gate contacts as {x1 y1 x2 y2}, in um
 # from the cell's origin
 proc cinfo {cell} {
-    set f [open $cell.mag]
-    set layer ""; set unit 0.01
     set cx {}; set fx {}; set y1 1e9; set y2 -1e9; set pads {}
-    while {[gets $f line] >= 0} {
-        if {[lindex $line 0] eq "magscale"} {
-            set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
-        } elseif {[string match "<< * >>" $line]} {
-            set layer [lindex $line 1]
-        } elseif {[lindex $line 0] eq "rect"} {
-            lassign [lmap v [lrange $line 1 4] {expr {$v * $unit}}] a b c d
-            switch $layer {
-                ndiffc - pdiffc {
-                    lappend cx [expr {($a + $c) / 2.0}]
-                    set y1 [expr {min($y1, $b)}]; set y2 [expr {max($y2, $d)}]
-                }
-                nmos - pmos { lappend fx [expr {($a + $c) / 2.0}] }
-                polycont { lappend pads [list $a $b $c $d] }
+    foreach r [mag_rects $cell] {
+        lassign $r layer a b c d
+        switch $layer {
+            ndiffc - pdiffc {
+                lappend cx [expr {($a + $c) / 2.0}]
+                set y1 [expr {min($y1, $b)}]; set y2 [expr {max($y2, $d)}]
             }
+            nmos - pmos { lappend fx [expr {($a + $c) / 2.0}] }
+            polycont { lappend pads [list $a $b $c $d] }
         }
     }
-    close $f
-    set u {}
-    foreach x [lsort -real $cx] {
-        if {[llength $u] == 0 || $x - [lindex $u end] > 0.01} { lappend u $x }
-    }
-    return [list $u $y1 $y2 [lsort -real -unique $fx] $pads]
+    return [list [uniq_x $cx] $y1 $y2 [lsort -real -unique $fx] $pads]
 }
 # find a cell's gate contact below (side -1) or above (side 1) its diffusion: {x y}
 proc pad {pads side} {

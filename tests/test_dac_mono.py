@@ -1,9 +1,9 @@
 """dac_mono bench arithmetic."""
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from test_bench_decks import run  # noqa: E402  (the deck runner the bench tests share)
 
 ROOT = Path(__file__).resolve().parent.parent
 # the fixture's statements, which the stand-in replaces
@@ -37,15 +37,6 @@ def dac(weights, sign=1, dn="dn"):
     return (f"Bdp dp 0 v = 1.2 - {at_dp} * ({mag})\n"
             f"Bdn {dn} 0 v = 1.2 - {at_dn} * ({mag})\n"
             + "".join(f"Rl{k} m{k} 0 1meg\n" for k in range(5)) + "Rls s 0 1meg\n")
-
-
-def run(tmp_path, text):
-    (tmp_path / "deck.sp").write_text(text)
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    figs = {}
-    for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", p.stdout, re.M):
-        figs.setdefault(m.group(1), []).append(float(m.group(2)))
-    return p, figs
 
 
 def test_equal_steps_read_as_the_step(tmp_path):

@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 """Supply rejection plot for the datasheet."""
 import argparse
+import sys
+from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_zt import plot_curves  # noqa: E402
 
 
 def main(argv=None):
@@ -15,13 +19,7 @@ def main(argv=None):
     ap.add_argument("curves", nargs="+", help="LABEL=path")
     a = ap.parse_args(argv)
     fig, ax = plt.subplots(figsize=(6, 3.4))
-    for item in a.curves:
-        label, path = item.split("=", 1)
-        # read ngspice wrdata of the ratio in dB against frequency
-        d = np.loadtxt(path)
-        if d.ndim != 2 or d.shape[1] < 2 or len(d) < 10:
-            raise SystemExit(f"{path}: not a two-column frequency response")
-        ax.semilogx(d[:, 0], d[:, 1], label=label)
+    plot_curves(ax, a.curves)
     ax.axhline(-15, color="0.4", lw=0.6, ls="--", label="-15 dB budget")
     ax.set_xlim(10e3, 1e9)
     ax.set_xlabel("frequency (Hz)")

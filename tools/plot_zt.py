@@ -19,6 +19,17 @@ def zt_axes(ax):
     ax.grid(True, which="both", lw=0.3)
 
 
+def plot_curves(ax, curves):
+    """Draw each LABEL=path, an ngspice wrdata of a dB value against frequency."""
+    for item in curves:
+        label, path = item.split("=", 1)
+        # read the two columns: frequency, dB
+        d = np.loadtxt(path)
+        if d.ndim != 2 or d.shape[1] < 2 or len(d) < 10:
+            raise SystemExit(f"{path}: not a two-column frequency response")
+        ax.semilogx(d[:, 0], d[:, 1], label=label)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--out", required=True)
@@ -26,13 +37,7 @@ def main(argv=None):
     ap.add_argument("curves", nargs="+", help="LABEL=path")
     a = ap.parse_args(argv)
     fig, ax = plt.subplots(figsize=(6, 3.4))
-    for item in a.curves:
-        label, path = item.split("=", 1)
-        # read ngspice wrdata of db(v(outp) - v(outn)) for a unit photocurrent
-        d = np.loadtxt(path)
-        if d.ndim != 2 or d.shape[1] < 2 or len(d) < 10:
-            raise SystemExit(f"{path}: not a two-column frequency response")
-        ax.semilogx(d[:, 0], d[:, 1], label=label)
+    plot_curves(ax, a.curves)
     zt_axes(ax)
     ax.axvline(700e6, color="0.6", lw=0.6, ls=":", label="700 MHz")
     ax.legend(fontsize=7)

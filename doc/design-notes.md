@@ -495,6 +495,19 @@ dark only. Plot: doc/offset_trim.png.
     reset edge, 0.5 ns on the RTL as before and 5 ns on the routed netlist
     (the flow bench passes it): 0 unknown outputs.
 
+### Simulation time with the drawn macro
+66. **The eye bench took 6 to 7 minutes a run** once every bench simulated
+    the extracted macro (it was under 2.5 minutes with only the core drawn):
+    Magic extracts each generator finger as a device of its own, so the
+    macro holds 933 MOSFETs (the feeds MP1 and MP2 alone 288 fingers)
+    against about 130 instances in the schematics; an ngspice step cost
+    about 12 ms. Fix: the eye bench's largest step is 20 ps, not 10 ps (25
+    steps a bit, 6 over each 133 ps edge). On the extracted macro at tt,
+    37.5 uA, the eye reads 48.6923 mV with 20 ps and 48.6926 mV with 10 ps
+    (the same deck run both ways, by hand, 2026-12-22): the row is unchanged
+    and the run takes about 60 % of the time. KLU took 8 % off a 20 ns
+    trial; it is not used (it breaks `.noise`, and the gain is small).
+
 ## Notes moved from the sources' openings
 
 `model/__init__.py`: model/zt.py holds the equations, model/runner.py the
