@@ -495,6 +495,26 @@ dark only. Plot: doc/offset_trim.png.
     reset edge, 0.5 ns on the RTL as before and 5 ns on the routed netlist
     (the flow bench passes it): 0 unknown outputs.
 
+67. **offset_sigma read 21.24 mV at ss_cold (limit 20)** once every leaf was
+    drawn and the models configuration simulated all four extractions (30
+    samples; 19.60 mV at ss_hot; the dark runs of `signoff run
+    signoff/rx_frontend.toml`, 2026-12-22, stopped before its faults, with
+    the leaves extracted and the top from SPICE: the offset is a DC figure,
+    so the macro's wiring capacitance does not move it). The plan gave this
+    about a one-in-four chance: each drawn finger is a device of its own
+    with its own draw, so adding the leaves re-deals the fixed-seed draws of
+    every device (15.7 and 14.6 mV with only the core drawn, 18.7 and 17.5
+    mV on the schematic). The new leaves add little of their own: the
+    followers' Vt about 2.6 mV, the feeds about 1.2 mV, the tails about 0.3
+    mV. M3, M0, M2 and M1 (7.8, 7.2, 7.4 and 5.6 mV shares on the
+    schematic, item 44) hold about 80 % of the variance; the mend is more
+    area in those mirrors, which moves Cp, the input capacitance and the
+    bandwidth and redraws the core. Not made in this landing; the row stands
+    in `signoff/pending` with this figure. The trim still leaves at most
+    2.32 mV over the same 60 samples (locked row offset_trimmed), the
+    largest untrimmed offset being 52.9 mV against a range of at least 140
+    mV.
+
 ### Simulation time with the drawn macro
 66. **The eye bench took 6 to 7 minutes a run** once every bench simulated
     the extracted macro (it was under 2.5 minutes with only the core drawn):
