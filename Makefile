@@ -139,16 +139,17 @@ crossings: setup netlists layout
 	exit $$rc
 
 # ---- the long transistor run: the whole PRBS15 period at 37.5 uA average on
-# the transistors at tt and ss_hot (benches/eye_long.sp, about two hours a
-# corner), and the model's PRBS15 eye at the same corners; outside CI. The
-# exit status is signoff's.
+# the transistors at tt and ss_hot (benches/eye_long.sp), and the model's
+# PRBS15 eye at the same corners; outside CI. It simulates the schematics: the
+# extracted macro holds 933 MOSFETs (one a finger) and would take about six
+# hours a corner. The exit status is signoff's.
 LONG_RUN := build/long_run
 .PHONY: long-run
 long-run: setup netlists layout
 	@mkdir -p $(LONG_RUN); start=$$(date +%s); \
 	$(PY) tools/prbs15_pwl.py $(LONG_RUN)/prbs15_pwl.spice || exit 1; \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/long/rx_frontend.toml eye_long model \
-	  --corner tt,ss_hot --samples 0 -j 4 --out $(LONG_RUN)/run \
+	  --corner tt,ss_hot --samples 0 --schematic -j 4 --out $(LONG_RUN)/run \
 	  2>&1 | tee $(LONG_RUN)/sim.log; rc=$${PIPESTATUS[0]}; \
 	echo "long-run: $$(( $$(date +%s) - start )) s, signoff sim exit status $$rc"; \
 	exit $$rc

@@ -6,7 +6,7 @@
 *   idd_pd_ua   the macro's own supply current i(Vdd), uA (every case judged)
 *   iref_pd_ua  the current that the iref pin sinks from the bench's 20 uA
 *               reference, which has a supply of its own (Vref), uA
-*   outp_pd_v, outn_pd_v, in_pd_v, iref_pin_pd_v  the pins' levels in pd, V
+*   outp_pd_v, outn_pd_v, iref_pin_pd_v  the pins' levels in pd, V
 *               (for the datasheet; no row)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 iavg=0
@@ -16,7 +16,7 @@
 Ipd 0 pd dc {iavg}
 .control
 set num_threads=1
-save i(Vdd) i(Vref) outp outn in iref
+save i(Vdd) i(Vref) outp outn iref
 foreach case 0 1 2
   if $case = 1
     alterparam tm0=1
@@ -32,18 +32,16 @@ foreach case 0 1 2
   reset
   tran 2n 2u
   meas tran idd avg i(Vdd) from=1u to=2u
-  meas tran iref avg i(Vref) from=1u to=2u
+  meas tran irf avg i(Vref) from=1u to=2u
   let idd_ua = -idd * 1e6
-  let iref_ua = -iref * 1e6
+  let iref_ua = -irf * 1e6
   echo "idd_pd_ua = $&idd_ua"
   echo "iref_pd_ua = $&iref_ua"
   meas tran vop avg v(outp) from=1u to=2u
   meas tran von avg v(outn) from=1u to=2u
-  meas tran vin avg v(in) from=1u to=2u
   meas tran vir avg v(iref) from=1u to=2u
   echo "outp_pd_v = $&vop"
   echo "outn_pd_v = $&von"
-  echo "in_pd_v = $&vin"
   echo "iref_pin_pd_v = $&vir"
 end
 .endc

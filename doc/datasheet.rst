@@ -423,10 +423,11 @@ code 0 and both full-scale codes):
    * - ``vdd``
      - the macro's own supply current: at most 0.99 uA (ff_hot, a full-scale
        code); 0.0005 to 0.02 uA at the other corners (row
-       ``pd_supply_current``, at most 10 uA)
+       ``pd_supply_current``, at most 10 uA; ``signoff sim
+       signoff/rx_frontend.toml pdown``, 2026-12-22)
    * - ``iref``
      - still sinks the whole 20 uA of your reference (``pdown.iref_pd_ua``),
-       at about 20 mV: a reference shared by several lanes sees no pin pushed
+       at about 8 mV (``pdown.iref_pin_pd_v``): a reference shared by several lanes sees no pin pushed
        out of compliance. Gate the reference at its origin for the full
        saving.
    * - ``in``
@@ -434,8 +435,9 @@ code 0 and both full-scale codes):
        through it
    * - ``outp``, ``outn``
      - the followers' tails are off and their gates sit at ``vdd`` through
-       RD: both outputs float up toward ``vdd`` less a threshold, together,
-       so the LA sees no differential signal
+       RD: both outputs float up together, to 1.62 V at tt and 1.93 V at
+       ff_hot (``pdown.outp_pd_v``), so the LA sees no differential signal
+       (its input pair is then off)
    * - ``m0`` .. ``m4``, ``s``
      - gates only; keep them as they are: the trim code holds across
        power-down
@@ -459,8 +461,10 @@ The ``psrr`` bench puts 1 V ac on ``vdd`` only (the LA and the reference on
 their own supplies), dark, code 0, and reads \|v(outp, outn) / v(vdd)\| from
 10 kHz to 1 GHz. It does not meet the project's budget of -15 dB (rows
 ``psrr`` and ``psrr_mismatch``, listed as unmet in ``signoff/pending``):
-the largest value is -9.0 dB at tt and -5.9 dB at ss_hot, at 1 GHz; -15.0
-dB at tt and -10.6 dB at ss_cold at 10 kHz (extracted macro, 2026-12-22).
+the largest value is -10.8 dB (ff_cold) to -6.0 dB (ss_hot) over the
+corners, at 1 GHz, and -4.3 dB in the worst mismatch sample; at 10 kHz it is
+-15.0 dB at tt and -10.6 dB at ss_cold (extracted macro; ``.ci/run`` and
+``signoff sim ... psrr``, 2026-12-22).
 Ripple on ``vdd`` reaches the input through the feed ``ib1`` (its current
 moves with the supply, and at high frequency its cascode's capacitance
 couples it), and through M1's output conductance; once at ``in`` it is
@@ -543,19 +547,23 @@ measured.
 What was not run
 ----------------
 
-- No transistor run longer than 305 ns of pattern: the rectification above
-  is not measured, and no eye was run with mismatch samples.
-- Mismatch runs cover ``ac`` (transimpedance), ``dark`` (untrimmed offset)
-  and ``trim`` at ss_cold and ss_hot only; bandwidth, noise and eyes are run
-  without mismatch.
+- Mismatch runs cover ``ac`` (transimpedance), ``offset`` (untrimmed dark
+  offset), ``psrr`` and ``trim`` at ss_cold and ss_hot only; bandwidth,
+  noise, eyes, power-down and wake are run without mismatch.
 - The crossings (ff 1.62 V 100 C; ss with resistors and capacitors low; ff
   with them high) ran the block benches only (``make crossings``), not the
-  eyes, noise or the model.
+  eyes, noise, power-down, wake, supply rejection or the model; they were
+  last run before the leaves were drawn.
 - The model was run at the five corners without mismatch.
-- The reset test and the self-checking bench ran on ``trim_reg``'s RTL, not
-  on its synthesised or routed netlist. The flow used one nominal parasitic
-  extraction for both timing corners.
-- Only ``tia_core`` is drawn; the other cells are simulated from their
-  schematics with estimated wire loads, and no whole-macro layout exists.
-- No supply noise, substrate coupling, ESD or package model beyond the
-  photodiode's pad and bondwire was run.
+- The flow used one nominal parasitic extraction for both timing corners;
+  the reset test ran on the routed netlist with functional cell models (a
+  unit delay a cell), not with the flow's timing.
+- Extraction is of capacitance only: no wire resistance, no inductance.
+- No substrate coupling, ESD or package model beyond the photodiode's pad
+  and bondwire was run; supply rejection was run as a small-signal ac
+  analysis only.
+- Two rows of the project's own are not met and stand in
+  ``signoff/pending``: supply rejection and its mismatch samples (see
+  Supply rejection). The random dark offset sigma is met (18.3 mV at
+  ss_cold against 20 mV) with a margin inside the spread of a 30-sample
+  estimate (design notes, item 67).

@@ -285,7 +285,9 @@ finding stands in ``signoff/pending``.
        (items 56, 57)
      - project row ``wake_time`` (at most 20 us, every corner) on ``wake``,
        and ``hold_time`` (3 to 10 us)
-     - met: wake 8.3 (ff_hot) to 11.4 us (ss_cold); hold 4.0 to 6.1 us
+     - met: wake 7.0 to 10.8 us (tt worst), hold 4.0 to 6.1 us (extracted
+       macro, ``.ci/run``, 2026-12-22); before that, with the top level from
+       SPICE, wake 8.3 to 11.4 us
        (every leaf extracted, the top level from its SPICE; ``signoff sim signoff/rx_frontend.toml wake pdown psrr ac dark --samples 0``, 2026-12-22)
    * - R9
      - every corner: the fixture's 20 uA reference came from the macro's own
@@ -327,8 +329,11 @@ finding stands in ``signoff/pending``.
      - a miss is mended in the matching, never in the seeds or the row
      - project row ``offset_sigma`` (30 samples, ss_cold and ss_hot) on
        ``dark``; locked rows ``offset_trimmed`` and ``zt_mismatch``
-     - see the state in signoff run's table of this tree (README); filled in
-       below once run
+     - met: 18.28 mV (ss_cold) and 16.34 mV (ss_hot) on the extracted
+       macro (``.ci/run``, 2026-12-22); the same circuit with the top level
+       from SPICE read 21.24 mV at ss_cold, so the margin is within the
+       spread of a 30-sample estimate (design notes, item 67); trimmed
+       residual at most 2.32 mV
    * - beyond the specification, supply rejection
      - the project's own budget: at most -15 dB from vdd to v(outp,outn), 10
        kHz to 1 GHz, every corner and 30 samples at the slow corners
@@ -336,6 +341,7 @@ finding stands in ``signoff/pending``.
      - two attempts (design notes, item 59): the feeds' cascodes in wells of
        their own and vpc held to vdd by 2 pF
      - project rows ``psrr`` and ``psrr_mismatch`` on ``psrr``
-     - not met, in ``signoff/pending``: -9.1 (tt) to -5.9 dB (ss_hot), the
-       worst at 1 GHz with every leaf extracted (-14.8 to -9.8 dB on the
-       schematic) (every leaf extracted, the top level from its SPICE; ``signoff sim signoff/rx_frontend.toml wake pdown psrr ac dark --samples 0``, 2026-12-22)
+     - not met, in ``signoff/pending``: -10.8 to -6.0 dB (ss_hot) over
+       the corners, the worst at 1 GHz, and -4.3 dB in the worst mismatch
+       sample (extracted macro, ``.ci/run``, 2026-12-22); -14.8 to -9.8 dB
+       on the schematic

@@ -3,8 +3,10 @@
 A hard macro for chip-to-chip optical I/O on SKY130: one photodiode in, a
 differential pair of source-follower outputs to a limiting amplifier, 56 dBohm
 of differential transimpedance over 700 MHz for 1.25 Gb/s lanes, with a
-production offset trim on six static pins. Supply 1.62 to 1.98 V, 0 to 100 C,
-average photocurrent 30 to 300 uA.
+production offset trim on six static pins and a lane power-down pin `pd`.
+Supply 1.62 to 1.98 V, 0 to 100 C, average photocurrent 30 to 300 uA. The
+macro is drawn (239.3 x 168.3 um) and comes with its LEF (written by Magic
+from the layout) and a Verilog view of its ports (`views/rx_frontend.v`).
 
 The input core is a capacitor cross-coupled gm-boosted common-gate /
 common-source pair with a modified floating bias (after Jalali, Nabavi,
@@ -13,164 +15,154 @@ amplifier structure based on capacitor cross-coupled gm-boosting scheme",
 Elsevier, 2008, Fig. 9 with the bias of Fig. 7): M1 is common-gate at the
 photodiode with a source resistor Rs, M2 common-source (cascoded by Mc2) with
 its gate driven from the input through the MIM capacitor Cc1; floating
-mirrors (19:12 and 22:12) hold both currents, and subthreshold MOS resistors RB1, RB2 set the
-low corner with Cc.
+mirrors (19:12 and 22:12) hold both currents, and subthreshold MOS resistors
+RB1, RB2 set the low corner with Cc; while `hold` is high, switches short RB1
+and RB2 so that the lane wakes in microseconds.
 
 ```
- bench side                    rx_frontend (hard macro)                        bench side
- Ipd || 300f           +--------------------------------------------------+
- || 100f pad --500pH---+-> in -- M1 (CG; Rs to vss) -- RD1 -- dp -- SF ---+--> outp --+
+ bench side                    rx_frontend (hard macro)                              bench side
+ Ipd || 300f           +--------------------------------------------------------+
+ || 100f pad --500pH---+-> in -- M1 (CG; Rs to vss) -- RD1 -- dp -- SF ---------+--> outp --+
                        |    \-- Cc1 --> g2: M2 (CS) -- Mc2 -- RD2 -- dn -- SF ---+--> outn --+-- la_input
                        |    M0/M1 and M3/M2 floating mirrors, RB1 (pfet), RB2    |             (PMOS pair,
-                       |    tia_core                      out_buffer (twice)     |              own supply)
- Iref 20 uA -----------+-> bias_tree: ib1 ib2 irb1 irb2 vcas vbn_buf vbn_dac     |
+                       |    hold switches across RB1 and RB2                    |              own supply)
+                       |    tia_core                      out_buffer (twice)     |
+ Iref 20 uA (own       |                                                        |
+ supply) --------------+-> iref: bias_tree: ib1 ib2 irb1 irb2 vcas vbn_buf      |
+ pd -------------------+-> pd:   vbn_dac, hold, hold_b; pd gates every current  |
  trim pins m0..m4, s --+-> trim_dac: binary-weighted sinks at dp or dn           |
-                       +--------------------------------------------------+
+                       +--------------------------------------------------------+
 ```
 
 Leaf cells are xschem schematics in `cells/` (`tia_core`, `bias_tree`,
-`out_buffer`, `trim_dac`); the top level `spice/rx_frontend.spice` is SPICE.
-The bench library (`benchlib/`: the photodiode with its pad and bondwire, the
-LA's input stage, the whole-circuit fixture) and the benches (`benches/`) are
-plain ngspice decks.
+`out_buffer`, `trim_dac`), each drawn by one Magic script in `layout/` that
+sources the shared procedures of `layout/lib.tcl`; `layout/rx_frontend.tcl`
+places and wires the drawn leaves into the macro. The top level
+`spice/rx_frontend.spice` is SPICE. The bench library (`benchlib/`: the
+photodiode with its pad and bondwire, the LA's input stage, the
+whole-circuit fixture) and the benches (`benches/`) are plain ngspice decks.
 
 ## Results
 
 The datasheet, `doc/datasheet.rst`, is the user's guide: pins, operating
-conditions, the electrical characteristics (least, typical and greatest of
-every row over the corners and samples), the tester's trim steps, trim_reg's
-register, the curves, and what was not run.
+conditions, power-down, supply rejection, the layout and its views, the
+electrical characteristics (least, typical and greatest of every row over
+the corners and samples), the tester's trim steps, trim_reg's register, the
+curves, and what was not run.
 
-The input core `tia_core` is drawn (`layout/tia_core.tcl`, `make layout`):
-every transistor figure below simulates its extracted netlist (Magic,
-capacitance only), with the other cells (`bias_tree`, `out_buffer`,
-`trim_dac`) and the top level from their schematics with estimated wire
-loads. The figures are from `make datasheet-runs` of 2026-12-22 on this tree:
-every bench once, `signoff sim signoff/rx_frontend.toml BENCH`, one bench a
-run, at its rows' corners and samples: tt (1.8 V, 27 C), ss_cold and ss_hot
-(ss, 1.62 V, 0 / 100 C, res and cap high), ff_cold and ff_hot (ff, 1.98 V,
-0 / 100 C, res and cap low), 30 fixed-seed mismatch samples at ss_cold and
-ss_hot. `ac` and `noise` run at 30 uA and at 300 uA average photocurrent,
-each at trim code 0 and at full scale with either sign, and every printed
-value is judged, so a row holds the worst of those cases. CI runs the same
-benches in `signoff run` (see Use).
+Every leaf is drawn (`layout/CELL.tcl`) and the macro assembled
+(`layout/rx_frontend.tcl`); every whole-circuit bench simulates the whole
+macro's Magic extraction (capacitance only, the wiring between the leaves
+included), and the block benches the leaves' own extractions. The figures
+below are from `.ci/run` on a clean clone of this tree with an empty HOME
+(2026-12-22; `signoff run signoff/rx_frontend.toml`, its table in
+`build/signoff/rx_frontend/spec/table.md`): tt (1.8 V, 27 C), ss_cold and
+ss_hot (ss, 1.62 V, 0 / 100 C, res and cap high), ff_cold and ff_hot (ff,
+1.98 V, 0 / 100 C, res and cap low), 30 fixed-seed mismatch samples at
+ss_cold and ss_hot. `ac` and `noise` run at 30 and 300 uA average, each at
+trim code 0 and at full scale with either sign, and every printed value is
+judged, so a row holds the worst case.
 
-| row | limit | worst | where | best | source |
-|---|---|---|---|---|---|
-| Differential transimpedance at 10 MHz | >= 56 dBohm | 58.03 dBohm | ff_cold | 61.71 | extracted core |
-| ... in 30 mismatch samples, ss_cold and ss_hot | >= 56 dBohm | 60.72 dBohm | ss_cold sample 10 | 61.93 | extracted core |
-| Upper -3 dB bandwidth | >= 700 MHz | 911.5 MHz | ss_hot, 300 uA, full-scale code | 1649 | extracted core |
-| Lower -3 dB corner | <= 1000 kHz | 7.34 kHz | ff_hot | 3.73 | extracted core |
-| Input-referred noise, 10 kHz to 1 GHz | <= 1.2 uArms | 0.813 uArms | ff_hot, full-scale code | 0.604 | extracted core |
-| PRBS7 eye at 50 uA peak-to-peak (37.5 uA average) | >= 18 mV | 39.79 mV | ff_cold | 59.26 | extracted core |
-| PRBS7 eye at 300 uA average | open | 320.8 mV | ff_cold | 468.3 | extracted core |
-| PRBS7 eye at 30 uA average, typical (first milestone) | open | 38.61 mV | tt | | extracted core |
-| Output offset after trim, 30 samples, ss_cold and ss_hot | <= 5 mV | 2.69 mV | ss_cold sample 10 | 0.04 | extracted core |
-| Power, typical 1.8 V (dark, code 0 and both full-scale codes) | <= 12 mW | 5.54 mW | tt | 5.47 | extracted core |
-| Model against transistors, Zt at 10 MHz | <= 0.5 dB | 0.034 dB | ss_cold | 0.0006 | model |
-| Sensitivity at BER 1e-12, 0.9 A/W (stretch) | <= -18 dBm | -20.49 dBm | ff_hot | -21.41 | model |
-| trim_reg's self-checking bench | 0 failures | 0 | | | RTL, Icarus |
-| trim_reg's reset test | 0 unknown outputs | 0 | | | RTL, Icarus |
-| trim_reg's setup slack, slow and fast, 5 % derate | >= 0 ns | 13.80 ns | slow | | routed, OpenROAD |
-| trim_reg's hold slack | >= 0 ns | 0.189 ns | fast | | routed, OpenROAD |
-| trim_reg's route violations | 0 | 0 | | | routed, OpenROAD |
+| row | limit | worst | where | best |
+|---|---|---|---|---|
+| Differential transimpedance at 10 MHz | >= 56 dBohm | 58.05 dBohm | ff_cold | 61.69 |
+| ... in 30 mismatch samples, ss_cold and ss_hot | >= 56 dBohm | 60.77 dBohm | ss_cold sample 5 | 61.93 |
+| Upper -3 dB bandwidth | >= 700 MHz | 805.0 MHz | ss_hot | 1539 |
+| Lower -3 dB corner | <= 1000 kHz | 6.98 kHz | ff_hot | 3.91 |
+| Input-referred noise, 10 kHz to 1 GHz | <= 1.2 uArms | 0.800 uArms | ff_hot | 0.597 |
+| PRBS7 eye at 50 uA peak-to-peak (37.5 uA average) | >= 18 mV | 40.09 mV | ff_cold | 59.74 |
+| PRBS7 eye at 300 uA average | open | 323.3 mV | ff_cold | 458.4 |
+| PRBS7 eye at 30 uA average, typical (first milestone) | open | 38.95 mV | tt | |
+| Output offset after trim, 30 samples, ss_cold and ss_hot | <= 5 mV | 2.32 mV | ss_cold sample 1 | 0.02 |
+| Power, typical 1.8 V (dark, code 0 and both full-scale codes) | <= 12 mW | 5.58 mW | tt | 5.51 |
+| Model against transistors, Zt at 10 MHz | <= 0.5 dB | 0.032 dB | ss_cold | 0.0005 |
+| Sensitivity at BER 1e-12, 0.9 A/W (stretch) | <= -18 dBm | -20.56 dBm | ff_hot | -21.47 |
+| trim_reg's self-checking bench | 0 failures | 0 | | |
+| trim_reg's reset test | 0 unknown outputs | 0 | | |
+| trim_reg's setup slack, slow and fast, 5 % derate | >= 0 ns | 13.80 ns | slow | |
+| trim_reg's hold slack | >= 0 ns | 0.189 ns | fast | |
+| trim_reg's route violations | 0 | 0 | | |
 
-At trim code 0 the noise is 0.60 to 0.75 uArms (tt 0.68); a full-scale code
-adds up to 0.06 uArms (tt 0.73).
-
-The project's own rows (budgets that guard the design review's fixes, and
-what the model must get right beyond 10 MHz), from the same runs:
+The project's own rows (budgets that guard the design review's fixes, the
+power-down, and what the model must get right beyond 10 MHz), same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| random dark offset sigma, 30 samples (`dark`) | <= 20 mV | 15.68 mV, 14.63 mV | ss_cold, ss_hot |
-| outputs' common mode (30 and 300 uA, code 0 and full scale) | 0.3 to 1.05 V | 0.321 V low, 0.901 V high | ss_hot full scale, ff_hot |
-| M1 Vds (dark and 300 uA, code 0 and both full-scale codes) | >= 0.3 V | 0.530 V | ss_hot |
-| M2 Vds | >= 0.2 V | 0.422 V | ss_hot |
-| Mc2 Vds | >= 0.2 V | 0.469 V | ss_cold |
-| follower tail Vds | >= 0.15 V | 0.242 V | ss_hot |
-| ib1 source Vsd | >= 0.25 V | 0.370 V | ss_hot |
+| random dark offset sigma, 30 samples (`offset`) | <= 20 mV | 18.28 mV, 16.34 mV | ss_cold, ss_hot |
+| outputs' common mode (30 and 300 uA, code 0 and full scale) | 0.3 to 1.05 V | 0.315 V low, 0.899 V high | ss_hot, ff_hot |
+| M1 Vds (dark and 300 uA, code 0 and both full-scale codes) | >= 0.3 V | 0.524 V | ss_hot |
+| M2 Vds | >= 0.2 V | 0.421 V | ss_hot |
+| Mc2 Vds | >= 0.2 V | 0.464 V | ss_cold |
+| follower tail Vds | >= 0.15 V | 0.235 V | ss_hot |
+| ib1 source Vsd | >= 0.25 V | 0.367 V | ss_hot |
 | ib2 source Vsd | >= 0.25 V | 0.836 V | ss_cold |
-| irb1 sink Vds | >= 0.1 V | 0.263 V | ff_cold |
-| irb2 source Vsd | >= 0.1 V | 0.222 V | ss_cold |
-| trim LSB at the outputs | 3.5 to 6 mV | 4.82 to 5.56 mV | ss_hot, ff_cold |
-| trim range at the outputs, each sign | >= 140 mV | 144.0 mV | ss_hot |
-| ... at ff, 1.62 V, 100 C (a crossing) | >= 140 mV | 145.6 mV | ff_hot at 1.62 V |
+| irb1 sink Vds | >= 0.1 V | 0.271 V | ff_cold |
+| irb2 source Vsd | >= 0.1 V | 0.220 V | ss_cold |
+| trim LSB at the outputs | 3.5 to 6 mV | 4.82 to 5.58 mV | ss_hot, ff_cold |
+| trim range at the outputs, each sign | >= 140 mV | 143.96 mV | ss_hot |
+| ... at ff, 1.62 V, 100 C (a crossing) | >= 140 mV | 146.2 mV | ff_hot at 1.62 V |
 | coupling Cc1/(Cc1 + Cp) at 10 MHz (`core_ac`) | >= 0.9 | 0.918 | ff_cold |
-| follower gain into the LA (`buffer_ac`) | >= 0.8 | 0.862 | ss_hot |
-| ib1 against ib2 (`bias_op`) | within 0.5 % | -0.27 % | ff_hot |
+| follower gain into the LA (`buffer_ac`) | >= 0.8 | 0.861 | ss_hot |
+| ib1 against ib2 (`bias_op`) | within 0.5 % | -0.23 % | ff_cold |
 | trim reference loop's step, peak over settled change (`ref_step`) | <= 1.1 | 1.000 | every corner |
-| the model's f_hi against the transistors' (`model`) | within 10 % | +4.09 % | tt |
-| the model's input-referred noise (`model`) | <= 1.2 uArms | 0.757 uArms | ff_hot |
+| the model's f_hi against the transistors' (`model`) | within 10 % | -1.69 % | ss_hot |
+| the model's input-referred noise (`model`) | <= 1.2 uArms | 0.745 uArms | ff_hot |
+| the macro's supply current with `pd` high (`pdown`) | <= 10 uA | 0.99 uA | ff_hot |
+| wake: `pd` falls to outputs within 2 mV, supply within 1 % (`wake`) | <= 20 us | 10.83 us | tt |
+| hold after `pd` falls (`wake`) | 3 to 10 us | 4.01 to 6.08 us | ff_hot, ss_cold |
+| supply rejection, 10 kHz to 1 GHz (`psrr`) | <= -15 dB | -6.03 dB, not met | ss_hot, 1 GHz |
+| ... in 30 mismatch samples | <= -15 dB | -4.26 dB, not met | ss_hot sample 2 |
+| trim_reg's reset test on the routed netlist (`flow`) | 0 unknown outputs | 0 | |
 
-The untrimmed dark offset at code 0 is -12.3 to +12.6 mV over the five
-corners without mismatch; over 30 mismatch samples it spans -25.5 to +34.6 mV
-(ss_cold) and -11.8 to +42.7 mV (ss_hot). The tester's trim (`trim/`, design
-review R5 and R7) takes 9 or 10 operating points a sample in one ngspice
-session and leaves at most 2.69 mV; trimmed in the dark, the offset moves to
-+8.0 to +15.7 mV at 300 uA average (`doc/offset_trim.png`). Of the two
-offset sigmas (extracted 15.7 mV, schematic 18.7 mV), plan with the larger:
-the kit gives split fingers 5 to 13 % more mismatch, not less (`make
-nf-mismatch`, design notes, item 44). Tight points: the trim range at ss_hot
-(4 mV over its floor) and the common mode at ss_hot with a full-scale code
-(21 mV inside the window). M1's current spans 0.55 to 0.67 mA over the
-corners in the dark, a little over the plan's 0.55 to 0.65 mA; the rows that
-this window guards (common mode, headroom) hold.
+The pd current row is from `signoff sim signoff/rx_frontend.toml pdown` of
+the same tree (the clean-clone run read it as "not measured": a measure name
+that shadowed a node, since mended; design notes, item 68).
+
+Each leaf and the macro sign off in a configuration of their own (kind
+analog: DRC in KLayout's and Magic's decks, LVS, extraction, one row at the
+five corners, and the macro's LEF):
+
+| cell | size | its row | worst |
+|---|---|---|---|
+| `tia_core` | 79.6 x 94.8 um | `zt_core` >= 58 dBohm | 59.2 dBohm (ff_cold) |
+| `bias_tree` | 135.85 x 134.0 um | `feed_match_leaf` within 0.5 % | -0.228 % (ff_cold) |
+| `out_buffer` | 19.7 x 19.6 um | `follower_gain_leaf` >= 0.8 | 0.862 (ss_hot) |
+| `trim_dac` | 43.4 x 45.8 um | `dac_monotonic` >= 0.5 mV | 5.09 mV (ff_cold) |
+| `rx_frontend` (the macro) | 239.3 x 168.3 um | `f_hi_macro` >= 700 MHz | 805.0 MHz (ss_hot) |
+
+Wire between the leaves (the macro's extraction less the leaves' own): 3.0
+fF at `in` (budget 20), 8.7 fF at `dp` and 9.2 fF at `dn` (budget 30 each,
+5 % apart, budget 10 %). Layout picture: `doc/rx_frontend_layout.png`.
+
+Not met, in `signoff/pending`: the supply rejection (two recorded attempts;
+ripple reaches the input through the feed `ib1` and M1's output
+conductance: design notes, item 59). The offset sigma is met with a thin
+margin: the same circuit with the top level from SPICE drew 21.2 mV at
+ss_cold (design notes, item 67).
 
 The model (`model/`, numpy) is Zt(s) = Z0 (s/wl)/(1 + s/wl) / ((1 +
 s/w_in)(1 + s/w_d)(1 + s/w_sf)), fitted at each corner to its own runs of
 `core_ac`'s and `buffer_ac`'s circuits and to the corner's `.noise`. It
-agrees with a fresh whole-circuit ac run within 0.034 dB at 10 MHz; its f_hi
-is 3.5 to 4.1 % above the transistors'; its PRBS15 eye at 50 uApp is 40.1
-(ff_cold) to 60.2 mV (ss_hot); baseline wander costs 0.11 to 0.18 mV of it.
-It cannot show large-signal effects such as the slow rectification at RB's
-terminals (the datasheet says what it shows).
-
-Extracted against schematic (the schematic of the core without its old wire
-estimates; `signoff sim ... ac` and `noise` at tt and ss_hot, with and without
-`--schematic`, 2026-12-22; the extracted columns agree with the datasheet
-runs of this tree):
-
-| figure | tt extracted | tt schematic | ss_hot extracted | ss_hot schematic |
-|---|---|---|---|---|
-| Zt, worst case, dBohm | 59.72 | 59.72 | 61.53 | 61.53 |
-| f_hi, worst case, MHz | 1284 | 1430 | 911 | 1007 |
-| noise, worst case, uArms | 0.731 | 0.733 | 0.676 | 0.679 |
-
-Extraction costs 9 to 10 % of bandwidth (node x under the cascode and `in`
-carry most of the added capacitance: design notes, item 41) and moves Zt and
-noise by under 1 %.
-
-The drawn core (`signoff run signoff/tia_core.toml`, kind analog): 79.6 x
-94.8 um (7545 um2), DRC clean in KLayout's and Magic's decks, LVS matched,
-and the core's own transimpedance |v(dp,dn)/i_pd| at least 59.2 dBohm at every
-corner (ff_cold; row `zt_core`, at least 58 dBohm). Layout picture:
-`doc/tia_core_layout.png` (from `make layout-plot`).
+agrees with a fresh whole-circuit ac run within 0.032 dB at 10 MHz, and its
+f_hi is 1.2 to 1.7 % below the transistors'. It cannot show large-signal
+effects such as the slow rectification at RB's terminals; `make long-run`
+runs the whole PRBS15 period on the transistors for that (design notes,
+item 69; datasheet, "What the model shows").
 
 trim_reg (`rtl/trim_reg.sv`) goes through the kit's stock OpenROAD flow on
 sky130hd (`flow/`, one Tcl script, CORNERS = slow fast, 5 % derate, 50 MHz):
-37 cells besides fill and taps on a 50 x 50 um die; the flow took 65 s in
-the datasheet runs.
-
-The crossings (`make crossings`, outside CI, 2026-12-22, extracted core): the
-block benches `core_ac`, `buffer_ac`, `bias_op`, `dac_steps`, `dark` and
-`ref_step` at ff 1.62 V 100 C, at ss 1.62 V 0 C with res and cap low, and at
-ff 1.98 V 0 C with res and cap high. Every project row is met there: trim
-range 145.65 mV worst and LSB 4.83 to 5.67 mV, coupling 0.917, follower gain
-0.869, feeds -0.37 %, every headroom met (the follower tail 0.348 V worst),
-the reference loop's peak 1.000. The trim DAC first missed there (range 124.2
-mV, LSB 6.24 mV) and was mended (design notes, item 27). Rerun on this tree
-(after the RD dummy bars were tied): the same figures, 37 s.
+37 cells besides fill and taps on a 50 x 50 um die; its reset test also runs
+on the routed netlist with the kit's cell models.
 
 Planted faults (`[[fault]]` in `signoff/rx_frontend.toml` and
 `signoff/tia_core.toml`): Cc1 on M1's gate (fails `zt`); Rs's length typed
 a decade short (fails `noise` on the transistors and `model_noise` on the
 model); one M0 and one M1 unit's drains swapped in the layout script (fails
-LVS); the sign bit left out of trim_reg's reset branch (fails
-`logic_reset`). The one feedback amplifier is the loop that sets the trim
-unit's reference in `bias_tree` (its step response is the row
-`ref_loop_settles`); it runs from the bench's 20 uA reference, and no block
-is self-biased, so no start-up row applies.
+LVS); the sign bit left out of trim_reg's reset branch (fails `logic_reset`
+on the RTL and `logic_reset_routed` on the routed netlist). The one feedback
+amplifier is the loop that sets the trim unit's reference in `bias_tree`
+(its step response is the row `ref_loop_settles`); it starts from zero
+current at every wake, and the row `wake_time` is its start-up check.
 
 `signoff/pending`, which `make test` prints, holds what is not met or not
 built.
@@ -179,19 +171,23 @@ built.
 
 Two commands, from the project's root:
 
-    make eye     # set up (a Python venv in build/), netlist the cells, and run the
-                 # main job: PRBS7 eyes at typical for 30, 37.5 and 300 uA, plotted to doc/eye_tt.png
-    make test    # the tests: the project's own (pytest), then the core's layout
+    make eye     # set up (a Python venv in build/), netlist the cells, draw the
+                 # layouts that the bench simulates, and run the main job: PRBS7
+                 # eyes at typical for 30, 37.5 and 300 uA, plotted to doc/eye_tt.png
+    make test    # the tests: the project's own (pytest), then the layouts
                  # (`make layout`) and `signoff run` on each configuration in
                  # signoff/, then the pending list
 
-Other targets, all outside CI: `make layout` (the core's GDS into
-build/layout/), `make layout-plot` (its picture, with `$PYTHON_EXE`), `make
-plots` (|Zt| at three corners), `make model-plots` (the model's curves),
-`make trim-plots` (the trim over 60 samples), `make logic` and `make flow`
-(trim_reg's Icarus benches and its OpenROAD flow), `make flow-plot` (its
-layout picture), `make crossings` (the block benches at the crossings), `make
-nf-mismatch` (how the kit's mismatch scales with fingers, 15 minutes),
+Other targets, all outside CI: `make layout` (every leaf's GDS and the
+macro's GDS and LEF into build/layout/), `make layout-plot` (the pictures of
+the core and of the macro, with `$PYTHON_EXE`), `make plots` (|Zt| at three
+corners), `make psrr-plot` (supply rejection at three corners), `make
+model-plots` (the model's curves), `make trim-plots` (the trim over 60
+samples), `make long-run` (the whole PRBS15 period on the transistors at tt
+and ss_hot beside the model's PRBS15 eye, hours), `make logic` and `make
+flow` (trim_reg's Icarus benches and its OpenROAD flow), `make flow-plot`
+(its layout picture), `make crossings` (the block benches at the crossings),
+`make nf-mismatch` (how the kit's mismatch scales with fingers, 15 minutes),
 `make datasheet-runs` and `make datasheet-table` (the datasheet's table,
 generated into `doc/datasheet_table.rst`).
 

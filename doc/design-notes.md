@@ -495,26 +495,6 @@ dark only. Plot: doc/offset_trim.png.
     reset edge, 0.5 ns on the RTL as before and 5 ns on the routed netlist
     (the flow bench passes it): 0 unknown outputs.
 
-67. **offset_sigma read 21.24 mV at ss_cold (limit 20)** once every leaf was
-    drawn and the models configuration simulated all four extractions (30
-    samples; 19.60 mV at ss_hot; the dark runs of `signoff run
-    signoff/rx_frontend.toml`, 2026-12-22, stopped before its faults, with
-    the leaves extracted and the top from SPICE: the offset is a DC figure,
-    so the macro's wiring capacitance does not move it). The plan gave this
-    about a one-in-four chance: each drawn finger is a device of its own
-    with its own draw, so adding the leaves re-deals the fixed-seed draws of
-    every device (15.7 and 14.6 mV with only the core drawn, 18.7 and 17.5
-    mV on the schematic). The new leaves add little of their own: the
-    followers' Vt about 2.6 mV, the feeds about 1.2 mV, the tails about 0.3
-    mV. M3, M0, M2 and M1 (7.8, 7.2, 7.4 and 5.6 mV shares on the
-    schematic, item 44) hold about 80 % of the variance; the mend is more
-    area in those mirrors, which moves Cp, the input capacitance and the
-    bandwidth and redraws the core. Not made in this landing; the row stands
-    in `signoff/pending` with this figure. The trim still leaves at most
-    2.32 mV over the same 60 samples (locked row offset_trimmed), the
-    largest untrimmed offset being 52.9 mV against a range of at least 140
-    mV.
-
 ### Simulation time with the drawn macro
 66. **The eye bench took 6 to 7 minutes a run** once every bench simulated
     the extracted macro (it was under 2.5 minutes with only the core drawn):
@@ -527,6 +507,37 @@ dark only. Plot: doc/offset_trim.png.
     (the same deck run both ways, by hand, 2026-12-22): the row is unchanged
     and the run takes about 60 % of the time. KLU took 8 % off a 20 ns
     trial; it is not used (it breaks `.noise`, and the gain is small).
+
+### The drawn macro in the sign-off runs
+67. **offset_sigma read 21.24 mV at ss_cold (limit 20)** in a run with
+    every leaf extracted but the top level from SPICE (30 samples; 19.60 mV
+    at ss_hot; the dark runs of a `signoff run signoff/rx_frontend.toml`
+    stopped before its faults, 2026-12-22). With the macro extracted as one
+    netlist, the configuration that signs off, the same row reads 18.28 mV
+    (ss_cold) and 16.34 mV (ss_hot) (`.ci/run` on a clean clone,
+    2026-12-22). Nothing was changed between the two but the netlist's form:
+    each drawn finger is a device of its own with its own fixed-seed draw,
+    and the draws are dealt in the netlist's device order, so the same
+    circuit gives 18.3 or 21.2 mV. The plan gave a miss about a one-in-four
+    chance (15.7 and 14.6 mV with only the core drawn, 18.7 and 17.5 mV on
+    the schematic). The new leaves add little of their own: the followers'
+    Vt about 2.6 mV, the feeds about 1.2 mV, the tails about 0.3 mV (hand
+    estimates from the kit's Avt). M3, M0, M2 and M1 (7.8, 7.2, 7.4 and 5.6
+    mV shares on the schematic, item 44) hold about 80 % of the variance.
+    The row is met as signed off, with a margin smaller than the spread of
+    a 30-sample estimate (about 13 %): plan with about 20 mV. The mend, if a
+    later draw misses, is more area in those four mirror devices, which
+    moves Cp, the input capacitance and the bandwidth and redraws the core;
+    it was not made here. The trim leaves at most 2.32 mV over the 60
+    samples (locked row offset_trimmed), the largest untrimmed offset being
+    52.9 mV against a range of at least 140 mV.
+
+68. **The pd current row was "not measured" in the first clean-clone run**:
+    the bench's measure of the reference current was named `iref`, the name
+    of the node whose level the same bench then read with `v(iref)`, so that
+    reading came back as exactly 0 and signoff refused the run (a measure of
+    exactly 0 is its sign of a window outside the run). Fix: the current's
+    measure is `irf`. The row then read 0.99 uA at ff_hot.
 
 ## Notes moved from the sources' openings
 
