@@ -15,7 +15,7 @@ from plot_zt import plot_curves  # noqa: E402
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--out", required=True)
-    ap.add_argument("--title", default="rx_frontend, every leaf extracted: |v(outp,outn) / v(vdd)|, dark, code 0")
+    ap.add_argument("--title", default="rx_frontend, extracted macro: |v(outp,outn) / v(vdd)|, dark, code 0")
     ap.add_argument("curves", nargs="+", help="LABEL=path")
     a = ap.parse_args(argv)
     fig, ax = plt.subplots(figsize=(6, 3.4))
