@@ -1,15 +1,5 @@
 # rx_frontend layout
 
-# The macro: the drawn leaves read from their GDS (build/layout/CELL.gds),
-# placed by the floor plan and wired with straight metal.
-#   tia_core    at the west edge, `in` on that edge
-#   bias_tree   east of the core; its feeds come in by a channel between them
-#   out_buffer  twice under the core, mirrored about the dp/dn axis, each
-#               next to its own riser (dp, dn)
-#   trim_dac    under the followers, its dp/dn pair on the same axis
-# Signals: metal 2 to 4; outp, outn and the supply straps on metal 5; the
-# supply spines (metal 4) on the east edge.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set ROOT [pwd]
 

@@ -539,6 +539,49 @@ dark only. Plot: doc/offset_trim.png.
     exactly 0 is its sign of a window outside the run). Fix: the current's
     measure is `irf`. The row then read 0.99 uA at ff_hot.
 
+### Floor plans of the drawn cells
+Each layout script opens with its title only; its floor plan, in short:
+
+- `tia_core` (x to the right, y up): the device row at y = 0 holds MRB1 in
+  its own n-well, Rs, the M1/M0 common-centroid array, MRB2, the M2/M3 array
+  and Mc2; above it Cc2 (g1 to vss) and Cc1 (g2 over in); below it a
+  substrate tap strip, the vss rail, RD1/RD2 interdigitated with tied dummy
+  bars, and the vdd rail; the hold switches MSR1P and MSR1N left of MRB1 and
+  MSR2 above the M2/M3 row; one substrate guard ring on vss around all. The
+  nets that must stay short and light: in (Rs, the M1/M0 sources, Cc1's
+  bottom plate), g2 (Cc1's top plate straight down to the M2 gates), x (one
+  metal-2 bar from the M2 drains to the Mc2 sources), dp and dn (one riser
+  each to RD).
+- `out_buffer`: the tail MT in two rows of 20 fingers at the bottom, a
+  dummy finger at each end; a tap strip under the vss strap; the follower
+  MF above it at the west end, where `in` enters; the vdd strap across the
+  top; `out` on a metal-3 riser at the east edge.
+- `trim_dac`: the 31 unit sinks in one 8 x 4 common-centroid array (one
+  place a dummy) closed by a ring of dummy units (10 x 6 places); left of it
+  MCD on vbn_dac, the vbn_dac and vss risers and a tap strip; below it one
+  slice per trim pin (its inverter, and for a bit its dump and on switches),
+  the pins on the bottom edge; above it the sign pair MSP / MSN mirrored
+  about the array's axis, dp and dn straight up to the top edge. Metal 2
+  runs across, metal 3 up and down.
+- `bias_tree`: top left MPc1 | MPc2, each in an n-well of its own on its
+  source, over the MP1/MP2 array (four common-centroid rows, dummies at the
+  ends, n-taps between the rows) with Cvpc over the array; top right the
+  poly resistors Rdac, Rf, Rc, Rcb as straight series bars, both ends at the
+  bottom, and the MIMs Ch, Cc, Cga over them; below, four rows of small
+  devices (NMOS at the bottom, then three PMOS rows in one n-well), each row
+  with a routing channel under it (one metal-2 track a net) and a metal-3
+  riser a net joining the tracks.
+- `rx_frontend`: the drawn leaves read from their GDS; `tia_core` at the
+  west edge with `in` on it; `bias_tree` east of the core, its feeds coming
+  in by a channel between the two; the two followers under the core,
+  mirrored about the axis between dp and dn (the core's dp and dn both
+  leave its bottom, 43 um apart, so the axis is vertical there, not the
+  core's horizontal axis); `trim_dac` under the followers on the same axis;
+  `vbn_buf` and `vbn_dac`, which leave `bias_tree` on its east side, come
+  back under it on a metal-4 track; signals on metal 2 to 4, `outp`, `outn`
+  and the supply straps on metal 5, the supply spines (metal 4) on the east
+  edge.
+
 ## Notes moved from the sources' openings
 
 `model/__init__.py`: model/zt.py holds the equations, model/runner.py the
