@@ -539,6 +539,22 @@ dark only. Plot: doc/offset_trim.png.
     exactly 0 is its sign of a window outside the run). Fix: the current's
     measure is `irf`. The row then read 0.99 uA at ff_hot.
 
+### The long transistor run (make long-run)
+69. **The whole PRBS15 period on the transistors** (32767 bits, 26.2 us, at
+    37.5 uA average, extinction ratio 5; `make long-run`, 2026-12-22,
+    schematic netlists, 1955 s for both corners on two workers): the eye
+    over the whole period is 48.37 mV at tt and 60.10 mV at ss_hot, against
+    the model's PRBS15 eye of 48.78 and 60.44 mV from the same schematic
+    runs (the model's baseline wander 0.15 and 0.16 mV is in those figures).
+    The transistors give 0.41 mV (tt) and 0.34 mV (ss_hot) less than the
+    linear model: the effects the model leaves out (the slow rectification
+    at RB's terminals and every other large-signal effect) cost under 1 % of
+    the eye here. The same tt deck over 305 ns of PRBS7 gave 48.69 mV on
+    the extracted macro. First attempt: the run on the extracted macro
+    (933 MOSFETs, one a finger) was stopped after 95 minutes a corner: at
+    about 0.8 s of CPU a simulated nanosecond it would have taken about six
+    hours a corner; the schematic netlists hold about 130 instances.
+
 ### Floor plans of the drawn cells
 Each layout script opens with its title only; its floor plan, in short:
 
