@@ -133,3 +133,10 @@ def test_logic_rows_say_once(tmp_path):
     cfg = write(tmp_path, "c.toml", '[[spec]]\nname = "lb"\nfigure = "logic.failures"\nmax = 0\ncorners = ["tt"]\n')
     vals = ds_table.read_values([write(tmp_path, "v.csv", "row,where,value,unit,netlist\nlb,tt,0,failures,configured\n")])
     assert "once (no analog corner)" in ds_table.table(ds_table.load_rows(cfg), vals)
+
+
+def test_header_names_its_runs(tmp_path, config):
+    vals = ds_table.read_values([write(tmp_path, "v.csv", GOOD)])
+    text = ds_table.table(ds_table.load_rows(config), vals, "the runs of a clean clone")
+    assert "the runs of a clean clone; edit neither by hand." in text.splitlines()[1]
+    assert "datasheet-runs" not in text

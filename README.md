@@ -114,10 +114,6 @@ power-down, and what the model must get right beyond 10 MHz), same run:
 | ... in 30 mismatch samples | <= -15 dB | -4.26 dB, not met | ss_hot sample 2 |
 | trim_reg's reset test on the routed netlist (`flow`) | 0 unknown outputs | 0 | |
 
-The pd current row is from `signoff sim signoff/rx_frontend.toml pdown` of
-the same tree (the clean-clone run read it as "not measured": a measure name
-that shadowed a node, since mended; design notes, item 68).
-
 Each leaf and the macro sign off in a configuration of their own (kind
 analog: DRC in KLayout's and Magic's decks, LVS, extraction, one row at the
 five corners, and the macro's LEF):
@@ -192,14 +188,19 @@ flow` (trim_reg's Icarus benches and its OpenROAD flow), `make flow-plot`
 generated into `doc/datasheet_table.rst`).
 
 `.ci/run` installs what is missing and runs `make test`; its last line is
-its wall time: 192 s on a clean clone (`git clone . /tmp/x`) with an empty
-HOME on this 8-core machine (2026-12-22, commit 5b99d11; rx_frontend's spec
-check took 144 s of it, with the trim's 60 sessions, the model at five
-corners and trim_reg's flow; its four faults 14 s; `tia_core`'s sign-off
-about 10 s). Both configurations ended SIGNOFF PASS. With no `../shared`
-beside that clone, signoff's lock check had nothing to compare (N/A); an
-earlier run on a clone with it beside (commit b992c5e, 203 s) passed the
-lock check too.
+its wall time: 2133 s on a clean clone (`git clone`, with `../shared`
+beside it) with an empty HOME on this 8-core machine (2026-12-22, commit
+eaa9d2e; rx_frontend's spec check took 1775 s of it and its five faults
+171 s). That is over the 10 minutes that the project aims at: with every
+bench on the extracted macro (933 MOSFETs, one a finger, against about 130
+instances in the schematics) an eye run takes about 4 minutes, and the 60
+mismatch samples of each of `ac`, `offset`, `psrr` and `trim` add up; part
+of that run also shared the machine with the long transistor run. Every
+configuration ended SIGNOFF PASS but rx_frontend, which ended SIGNOFF OPEN on
+the two supply-rejection rows of `signoff/pending` alone; the lock check
+passed. The commits after eaa9d2e change documents, plots, comments and the
+outside-CI targets `psrr-plot` and `datasheet-table` only. `make eye` on a
+fresh clone with an empty HOME: 6 min 5 s (commit f684fe2).
 
 The project needs `signoff`, the sign-off tool of this workplace (with
 ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and
