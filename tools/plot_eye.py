@@ -18,7 +18,7 @@ UI = 800e-12
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--out", required=True)
-    ap.add_argument("--title", default="rx_frontend, extracted input core (other cells schematic), tt 1.8 V 27 C, PRBS7 1.25 Gb/s, ER 5")
+    ap.add_argument("--title", default="rx_frontend, extracted macro, tt 1.8 V 27 C, PRBS7 1.25 Gb/s, ER 5")
     ap.add_argument("waves", nargs="+", help="LABEL=path")
     a = ap.parse_args(argv)
     bits = eye.read_bits(Path(__file__).resolve().parent.parent / "tests/cases/prbs7.txt")

@@ -30,7 +30,7 @@ def main(argv=None):
     ap.add_argument("--outdir", default="doc")
     a = ap.parse_args(argv)
     run, out = Path(a.run), Path(a.outdir)
-    src = f"model bench at {a.corner} (extracted input core, other cells schematic)"
+    src = f"model bench at {a.corner} (extracted macro)"
 
     # plot |Zt| of the model and of the transistors (f, dBohm, dBohm)
     d = load(run / "zt_curves.txt", 3, 50)

@@ -69,7 +69,7 @@ def main(argv=None):
     ax2.set_xticks(IAVG_UA)
     ax2.legend(fontsize=6.5)
     fig.suptitle("rx_frontend trim, operating points in the trim bench's sessions "
-                 "(extracted input core, other cells schematic)", fontsize=9)
+                 "(extracted macro)", fontsize=9)
     fig.tight_layout()
     fig.savefig(a.out, dpi=80)
 

@@ -33,7 +33,7 @@ def plot_curves(ax, curves):
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--out", required=True)
-    ap.add_argument("--title", default="rx_frontend, extracted input core (other cells schematic): |Zt| = |v(outp,outn) / i_pd|")
+    ap.add_argument("--title", default="rx_frontend, extracted macro: |Zt| = |v(outp,outn) / i_pd|")
     ap.add_argument("curves", nargs="+", help="LABEL=path")
     a = ap.parse_args(argv)
     fig, ax = plt.subplots(figsize=(6, 3.4))

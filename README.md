@@ -116,7 +116,8 @@ power-down, and what the model must get right beyond 10 MHz), same run:
 
 Each leaf and the macro sign off in a configuration of their own (kind
 analog: DRC in KLayout's and Magic's decks, LVS, extraction, one row at the
-five corners, and the macro's LEF):
+five corners on the extracted cell, and the macro's LEF); the figures are
+from each configuration's `signoff run` in the same `.ci/run`:
 
 | cell | size | its row | worst |
 |---|---|---|---|
@@ -126,9 +127,11 @@ five corners, and the macro's LEF):
 | `trim_dac` | 43.4 x 45.8 um | `dac_monotonic` >= 0.5 mV | 5.09 mV (ff_cold) |
 | `rx_frontend` (the macro) | 239.3 x 168.3 um | `f_hi_macro` >= 700 MHz | 805.0 MHz (ss_hot) |
 
-Wire between the leaves (the macro's extraction less the leaves' own): 3.0
-fF at `in` (budget 20), 8.7 fF at `dp` and 9.2 fF at `dn` (budget 30 each,
-5 % apart, budget 10 %). Layout picture: `doc/rx_frontend_layout.png`.
+Wire between the leaves (the macro's extracted netlist less the leaves'
+own, each net's capacitance summed from the netlists of `signoff run
+signoff/rx_frontend_macro.toml` and of the leaves' runs, 2026-12-22): 3.0 fF
+at `in` (budget 20), 8.7 fF at `dp` and 9.2 fF at `dn` (budget 30 each, 5 %
+apart, budget 10 %). Layout picture: `doc/rx_frontend_layout.png`.
 
 Not met, in `signoff/pending`: the supply rejection (two recorded attempts;
 ripple reaches the input through the feed `ib1` and M1's output
