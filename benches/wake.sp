@@ -45,12 +45,23 @@ end
 if out_end > 0.5
   let wake_us = 38
 else
+  * a failed measure keeps the value it had: -1 marks one that found nothing
+  let tset = -1
   meas tran tset when out=0.5 fall=last
+  if tset < 0
+    echo "wake: no last settling edge was found; no figure is printed"
+    quit 1
+  end
   let wake_us = (tset - 2u) * 1e6
 end
 meas tran vsup find v(vdd) at=40u
 let hmid = vsup / 2
+let thold = -1
 meas tran thold when v(xdut.hold)=$&hmid fall=last
+if thold < 0
+  echo "wake: hold never fell through vdd/2; no figure is printed"
+  quit 1
+end
 let hold_us = (thold - 2u) * 1e6
 echo "wake_us = $&wake_us"
 echo "hold_us = $&hold_us"
