@@ -4,7 +4,7 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref 20u
 * the followers' and the DAC's gate lines (vbn_buf, vbn_dac) are read open
-Xbias iref ib1 ib2 irb1 irb2 vcas vbn_buf vbn_dac 0 hold hold_b vdd 0 bias_tree
+Xbias iref ib1 ib2 irb1 irb2 vcas vcas1 vbn_buf vbn_dac 0 hold hold_b vdd 0 bias_tree
 * the pins held at the levels that the input core holds them to, dark, typical
 Vib1 ib1 0 1.1
 Vib2 ib2 0 0.74

@@ -5,7 +5,7 @@
 Vdd vdd 0 {vdd}
 Vla vdd_la 0 {vdd}
 Iref vdd iref 20u
-Xbias iref ib1 ib2 irb1 irb2 vcas vbn_buf vbn_dac 0 hold hold_b vdd 0 bias_tree
+Xbias iref ib1 ib2 irb1 irb2 vcas vcas1 vbn_buf vbn_dac 0 hold hold_b vdd 0 bias_tree
 * the bias tree's pins that feed the core, held where the core holds them
 Vib1 ib1 0 1.1
 Vib2 ib2 0 0.74

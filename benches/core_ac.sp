@@ -8,8 +8,8 @@ Vla vdd_la 0 {vdd}
 Iref vdd iref 20u
 Xpd pd in photodiode
 Ipd 0 pd dc {iavg} ac 1
-Xcore in dp dn ib1 ib2 irb1 irb2 vcas hold hold_b vdd 0 tia_core
-Xbias iref ib1 ib2 irb1 irb2 vcas vbn_buf vbn_dac 0 hold hold_b vdd 0 bias_tree
+Xcore in dp dn ib1 ib2 irb1 irb2 vcas vcas1 hold hold_b vdd 0 tia_core
+Xbias iref ib1 ib2 irb1 irb2 vcas vcas1 vbn_buf vbn_dac 0 hold hold_b vdd 0 bias_tree
 Xbufp dp outp vbn_buf vdd 0 out_buffer
 Xbufn dn outn vbn_buf vdd 0 out_buffer
 Xla outp outn vdd_la 0 la_input

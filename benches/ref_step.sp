@@ -3,7 +3,7 @@
 .param vdd=1.8
 Vdd vdd 0 {vdd}
 Iref vdd iref 20u
-Xbias iref ib1 ib2 irb1 irb2 vcas vbn_buf vbn_dac 0 hold hold_b vdd 0 bias_tree
+Xbias iref ib1 ib2 irb1 irb2 vcas vcas1 vbn_buf vbn_dac 0 hold hold_b vdd 0 bias_tree
 * the pins held as in bias_op
 Vib1 ib1 0 1.1
 Vib2 ib2 0 0.74

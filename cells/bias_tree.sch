@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias_tree: every bias current of the front end mirrored from iref (20 uA) but the trim unit's, which is Vgs(MNa)/Rdac so that it follows 1/R of the load poly; vcas from a diode stack fed by a PMOS mirror (MPv); no start-up. Its supply pin is the macro's filtered node vddb (supply_filter), so every PMOS here, their gate lines and the vdd plates of MCf and Cvpc see one ripple} 0 -560 0 0 0.3 0.3 {}
+T {bias_tree: every bias current of the front end mirrored from iref (20 uA) but the trim unit's, which is Vgs(MNa)/Rdac so that it follows 1/R of the load poly; vcas (Mc2's gate) from a diode stack fed by a PMOS mirror (MPv); vcas1 (Mc1's gate) 10 uA through Rls above ib1 (MPv1), matched on ib2 by MPv2; no start-up. Its supply pin is the macro's filtered node vddb (supply_filter), so every PMOS here, their gate lines and the vdd plates of MCf and Cvpc see one ripple} 0 -560 0 0 0.3 0.3 {}
 T {Ratios: every ratioed MOSFET is at least 8 um wide in total (one model bin) with equal finger widths, so a ratio is an nf ratio.} 0 -520 0 0 0.15 0.15 {}
 T {ib1/ib2: low-voltage cascode mirror; Rcb sets the main devices Vsd (about 0.13 V), leaving the cascodes MPc1, MPc2 saturated at 300 uA with the filter's 50 mV drop taken out (a cascode near triode passes x1's capacitance to ib1 and cost 7 pct of f_hi)} 0 -500 0 0 0.15 0.15 {}
 T {Tree current about 0.13 mA over the corners (bias_op tree_ua, schematic) including iref, the vcas stack and the trim unit reference; ib1, ib2 (0.36 mA each) and irb2 are delivered to the pins.} 0 -480 0 0 0.15 0.15 {}
@@ -14,6 +14,7 @@ C {devices/iopin.sym} 260 -420 0 0 {name=p3 lab=ib2}
 C {devices/iopin.sym} 390 -420 0 0 {name=p4 lab=irb1}
 C {devices/iopin.sym} 520 -420 0 0 {name=p5 lab=irb2}
 C {devices/iopin.sym} 650 -420 0 0 {name=p6 lab=vcas}
+C {devices/iopin.sym} 1690 -420 0 0 {name=p14 lab=vcas1}
 C {devices/iopin.sym} 780 -420 0 0 {name=p7 lab=vbn_buf}
 C {devices/iopin.sym} 910 -420 0 0 {name=p8 lab=vbn_dac}
 C {devices/iopin.sym} 1040 -420 0 0 {name=p11 lab=pd}
@@ -1072,4 +1073,74 @@ C {devices/lab_pin.sym} 640 970 0 1 {name=l_MPv_d sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 1000 0 0 {name=l_MPv_g sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 640 1030 0 1 {name=l_MPv_s sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 640 1000 0 1 {name=l_MPv_b sig_type=std_logic lab=vdd}
-T {MPv 16/0.5 nf=4: 10 uA (half of MPr) into the vcas stack; a current, not a resistor from the supply, so vcas no longer follows vdd (Mc1 now holds M1's Vds, which a vdd-following vcas matched before); it needs about 0.15 V of Vsd at ss_cold} 710 980 0 0 0.15 0.15 {}
+T {MPv 16/0.5 nf=4: 10 uA (half of MPr) into the vcas stack; a current, not a resistor from the supply, so vcas does not follow vdd (Mc1 holds M1's Vds, which a vdd-following vcas matched before); it needs about 0.15 V of Vsd at ss_cold} 710 980 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1200 0 0 {name=MPv1
+L=0.5
+W=16
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 1170 0 1 {name=l_MPv1_d sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 1200 0 0 {name=l_MPv1_g sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 640 1230 0 1 {name=l_MPv1_s sig_type=std_logic lab=vcas1}
+C {devices/lab_pin.sym} 640 1200 0 1 {name=l_MPv1_b sig_type=std_logic lab=vdd}
+T {MPv1 16/0.5 nf=4: 10 uA (half of MPr) through Rls into ib1, so that vcas1 = v(ib1) + 10 uA x Rls: Mc1's gate line follows v(in) (ib1 is v(in) plus M0's Vgs at a fixed current), photocurrent and temperature included} 710 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_po.sym} 1140 1200 0 0 {name=Rls
+W=0.5
+L=204
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1140 1170 2 0 {name=l_Rls_a sig_type=std_logic lab=vcas1}
+C {devices/lab_pin.sym} 1140 1230 2 0 {name=l_Rls_b sig_type=std_logic lab=ib1}
+T {Rls 0.5/204 poly (about 20 kohm): the level shift of vcas1 above ib1 (0.3 V at 10 uA); with M0's Vgs less Mc1's it sets M1's Vds, 0.33 to 0.40 V over the corners, dark and at 300 uA (dark bench, schematic)} 1160 1250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1200 0 0 {name=Cv1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 1170 2 0 {name=l_Cv1_a sig_type=std_logic lab=vcas1}
+C {devices/lab_pin.sym} 1640 1230 2 0 {name=l_Cv1_b sig_type=std_logic lab=vss}
+T {Cv1 20x20 MIM, 0.8 pF: keeps vcas1 quiet against Mc1's Cgd from dp; with Rls a pole near 10 MHz, above which M1's Vds no longer follows v(in)} 1660 1250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1400 0 0 {name=MPv2
+L=0.5
+W=16
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 1370 0 1 {name=l_MPv2_d sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 1400 0 0 {name=l_MPv2_g sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 640 1430 0 1 {name=l_MPv2_s sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 640 1400 0 1 {name=l_MPv2_b sig_type=std_logic lab=vdd}
+T {MPv2 16/0.5 nf=4: the same 10 uA into ib2, so that M3 gets what M0 gets from MPv1 through Rls and the two halves stay balanced (feed_match)} 710 1380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1400 0 0 {name=MNd2
+L=0.5
+W=16
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 1370 0 1 {name=l_MNd2_d sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 1120 1400 0 0 {name=l_MNd2_g sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 1160 1430 0 1 {name=l_MNd2_s sig_type=std_logic lab=ib2}
+C {devices/lab_pin.sym} 1160 1400 0 1 {name=l_MNd2_b sig_type=std_logic lab=vss}
+T {MNd2 16/0.5 nf=4 lvt: a diode under MPv2 that lifts its drain by an lvt Vgs, to within 0.05 V of MPv1's drain (ib1 + 10 uA x Rls) over the corners, so that both sources see one Vsd and deliver one current (feed_match)} 1230 1380 0 0 0.15 0.15 {}

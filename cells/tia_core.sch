@@ -12,6 +12,7 @@ C {devices/iopin.sym} 40 -640 0 0 {name=p5 lab=ib2}
 C {devices/iopin.sym} 40 -600 0 0 {name=p6 lab=irb1}
 C {devices/iopin.sym} 40 -560 0 0 {name=p7 lab=irb2}
 C {devices/iopin.sym} 40 -520 0 0 {name=p8 lab=vcas}
+C {devices/iopin.sym} 40 -320 0 0 {name=p13 lab=vcas1}
 C {devices/iopin.sym} 40 -480 0 0 {name=p11 lab=hold}
 C {devices/iopin.sym} 40 -440 0 0 {name=p12 lab=hold_b}
 C {devices/iopin.sym} 40 -400 0 0 {name=p9 lab=vdd}
@@ -58,13 +59,13 @@ C {devices/lab_pin.sym} 320 -620 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {M0 72/0.3 nf=12: diode of the floating mirror, 0.36 mA, same L and 6 um fingers as M1; its size costs little at the input (its gate follows in)} 390 -640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 -480 0 0 {name=Rs
 W=2
-L=11.5
+L=8.6
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -510 0 1 {name=l9 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 300 -450 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {Rs 2/11.5 (285 ohm): carries I1 + I0 (0.96 mA dark): V(in) 0.28 V dark, 0.36 V at 300 uA (tt); lowered from 400 ohm with the 0.36 mA feed so the ib1 source keeps its Vsd; 1/Rs is 3.5 mS of the input conductance (Zt about 0.5 dB lower); W 2 carries 1.3 mA} 390 -500 0 0 0.15 0.15 {}
+T {Rs 2/8.6 (about 215 ohm): carries I1 + I0 (0.97 mA dark): V(in) 0.20 V dark, 0.26 V at 300 uA (tt, schematic); lowered from 285 ohm so that M1 and its cascode Mc1 both keep their Vds at ss_hot, 300 uA and full-scale code (headroom_m1, headroom_mc1); 1/Rs is 4.7 mS of the input conductance (Zt 0.7 dB lower and f_hi 12 pct higher than at 285 ohm); W 2 carries 1.3 mA} 390 -500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 -340 0 0 {name=RD1
 W=4
 L=63.9
@@ -245,7 +246,7 @@ C {devices/lab_pin.sym} 320 330 2 0 {name=l_MSR1N_b sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 320 300 2 0 {name=l_MSR1N_w sig_type=std_logic lab=vss}
 T {MSR1N 0.42/0.15: NMOS half of RB1's hold switch (g0 to g1); passes g0 near vss in pd and while the bias starts; minimum W for about 0.5 fC of charge at g1} 280 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 300 0 0 {name=MSR1P
-W=0.42
+W=2
 L=0.15
 nf=1
 mult=1
@@ -262,7 +263,7 @@ C {devices/lab_pin.sym} 840 270 2 0 {name=l_MSR1P_a sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 800 300 0 0 {name=l_MSR1P_g sig_type=std_logic lab=hold_b}
 C {devices/lab_pin.sym} 840 330 2 0 {name=l_MSR1P_b sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 840 300 2 0 {name=l_MSR1P_w sig_type=std_logic lab=ib1}
-T {MSR1P 0.42/0.15: PMOS half of RB1's hold switch, in RB1's own n-well on g0: it passes g0 at 1.13 to 1.25 V at the slow corners, where the NMOS alone is off (design review R8)} 800 350 0 0 0.15 0.15 {}
+T {MSR1P 2/0.15: PMOS half of RB1's hold switch, in RB1's own n-well on g0: it passes g0 at 1.0 to 1.25 V at the slow corners, where the NMOS alone is off (design review R8); 2 um so that g1 (Cc2, 3 pF) has caught up with g0 when hold falls: at 0.42 um it lagged 0.7 mV at ss_cold with Rs 215 ohm and the outputs took RB1's slow recovery (wake over 38 us)} 800 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 300 0 0 {name=MSR2
 W=1
 L=0.15
@@ -297,7 +298,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -930 0 1 {name=l_Mc1_d sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 280 -900 0 0 {name=l_Mc1_g sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 280 -900 0 0 {name=l_Mc1_g sig_type=std_logic lab=vcas1}
 C {devices/lab_pin.sym} 320 -870 0 1 {name=l_Mc1_s sig_type=std_logic lab=xm1}
 C {devices/lab_pin.sym} 320 -900 0 1 {name=l_Mc1_b sig_type=std_logic lab=vss}
-T {Mc1 120/0.15 nf=24 lvt: cascode of M1 on the vcas line, so that dp, which follows vdd through RD1, no longer moves I1 (supply rejection); lvt so that its source sits about 0.3 V above Mc2's on the same gate line, leaving M1 0.3 V or more at 300 uA (headroom_m1); wide for a low Vdsat, and its Cgs and Csb sit on xm1, not on in} 390 -920 0 0 0.15 0.15 {}
+T {Mc1 120/0.15 nf=24 lvt: cascode of M1, so that dp, which follows vdd through RD1, no longer moves I1 (supply rejection); its gate line vcas1 is v(ib1) plus 10 uA through Rls (bias_tree), so M1's Vds follows v(in) with light and temperature (0.33 to 0.40 V, headroom_m1); lvt for a low Vgs under a gate line that must stay below vddb; wide for a low Vdsat, and its Cgs and Csb sit on xm1, not on in} 390 -920 0 0 0.15 0.15 {}
