@@ -10,9 +10,10 @@ set M3_W 72;  set M3_NF 12;  set M23_L 0.2
 set MC1_W 120; set MC1_NF 24; set MC1_L 0.15   ;# cascode of M1, nfet_01v8_lvt
 set MC2_W 60; set MC2_NF 12; set MC2_L 0.15    ;# cascode of M2, nfet_01v8
 set MRB_W 3;  set MRB_L 0.5          ;# MRB1, MRB1R (pfet) and MRB2, MRB2R (nfet)
-set RS_W 2;   set RS_L 11.5
+set RS_W 2;   set RS_L 8.6
 set RD_W 4;   set RD_L 63.9; set RD_SEG 2   ;# each RD as RD_SEG series bars
 set CC_W 39;   set CC_L 39
+set MSR1P_W 2; set MSR1N_W 0.42     ;# RB1's hold switch; MSR1P 2 um so that g1 catches up with g0
 set NDUM 1                           ;# dummy finger pairs at each end of a mirror array
 
 # ---- the shared drawing procedures (layout/lib.tcl); the cell's folder ----
@@ -30,7 +31,6 @@ set wfmax [tcl::mathfunc::max [expr {double($M1_W) / $M1_NF}] [expr {double($M2_
 set hrow [expr {$wfmax / 2.0 + 0.825 + 2 * 0.75 + 0.2}]
 set Y_TAP [expr {min(-7.0, -$hrow - 1.5)}]   ;# substrate tap strip under the row
 set Y_VSS [expr {$Y_TAP - 2.0}]             ;# vss rail (metal 2)
-set Y_VCT [expr {-$hrow - 0.8}]             ;# the vcas track (metal 2) from Mc1 to Mc2, under the row
 
 # MRB1 and its replica MRB1R: one two-finger pfet strip in its own n-well, whose
 # tap ring is on ib1 (columns g1 | ib1 | irb1; both gates irb1)
@@ -66,10 +66,10 @@ set rs [device rs sky130_fd_pr__res_generic_po [list w $RS_W l $RS_L nx 1 m 1 gu
 set xr 6.0
 place $rs $xr 0
 set yrs [expr {$RS_L / 2.0 + 1.1}]
-# the metal-2 wire from Rs' top end to the in riser crosses over the M1/M0
-# row, so it runs at least 0.5 um above the row's outermost bars (hrow);
-# a shorter Rs reaches it by a metal-1 lead
-set yin [expr {max($yrs, $hrow + 0.5)}]
+# the metal-2 wire from Rs' top end to the in riser runs along the M1/M0
+# row, at least 1.3 um above its outermost bars (hrow): at 0.5 um it took
+# 1.3 fF more from the ib1 gate bar; a shorter Rs reaches it by a metal-1 lead
+set yin [expr {max($yrs, $hrow + 1.3)}]
 
 # M1/M0: one common-centroid row on the source net in; the M1 drain bar xm1
 # at the row's middle height, as M2's drain bar x in the M2/M3 row
@@ -86,22 +86,24 @@ extend $row10 in $X_IN
 
 # Mc1 beside M1, past the in riser: its source bar xm1 continues the M1 drain
 # bar at the same height (passing under the in riser), its drain bar dp under
-# it; its gates on vcas, taken by a riser at its right end down to the vcas
-# track that runs under the row to Mc2's vcas riser
+# it; its gates on a line of their own, vcas1, taken by the vcas1 riser and
+# port at its right end (Mc2 keeps vcas: no track joins the two any more)
 set xc1 [expr {$X_IN + 1.3}]
-set pc1 [plain_pattern Mc1 $MC1_NF dp vcas]
+set pc1 [plain_pattern Mc1 $MC1_NF dp vcas1]
 set wfc1 [expr {double($MC1_W) / $MC1_NF}]
 set rowc1 [mos_row mc1 nfet_01v8_lvt $pc1 $MC1_L $wfc1 xm1 $xc1 0 \
-    {dp -1.45 xm1 0} {vcas} {vcas} [list xm1 [list $x10_end $x10_end]]]
+    {dp -1.45 xm1 0} {vcas1} {vcas1} [list xm1 [list $x10_end $x10_end]]]
 set xc1_end [lindex $rowc1 2]
 set X_DP [expr {$xc1 + 0.5}]      ;# the dp riser, up to Mc1's drain bar at its left end
 set X_VC1 [expr {$xc1_end + 0.5}]
 set ygt1 [expr {$wfc1 / 2.0 + 0.825}]
-riser $X_VC1 [expr {$Y_VCT - 0.3}] [expr {$ygt1 + 0.3}] $Y_VCT [expr {-$ygt1}] $ygt1
+riser $X_VC1 [expr {-$ygt1 - 0.3}] [expr {$ygt1 + 0.3}] [expr {-$ygt1}] $ygt1
 rect m2 [expr {$xc1_end - 0.3}] [expr {$ygt1 - 0.2}] $X_VC1 [expr {$ygt1 + 0.2}]
 rect m2 [expr {$xc1_end - 0.3}] [expr {-$ygt1 - 0.2}] $X_VC1 [expr {-$ygt1 + 0.2}]
 
-set X_IRB2 [expr {$X_VC1 + 0.8}]
+# the macro lands each south-edge pin's metal-4 feed on its riser: vcas1 and
+# irb2 1 um apart
+set X_IRB2 [expr {$X_VC1 + 1.0}]
 set xm2    [expr {$X_IRB2 + 1.5}]
 set X_G2   [expr {$xm2 + 1.9}]
 set X_IB2  [expr {$X_G2 + 0.8}]
@@ -136,8 +138,7 @@ set xc2_end [lindex $rowc2 2]
 set X_DN [expr {$xc2 + 0.5}]
 set X_VCAS [expr {$xc2_end + 0.5}]
 set ygt [expr {$wfc2 / 2.0 + 0.825}]
-riser $X_VCAS [expr {$Y_VCT - 0.3}] [expr {$ygt + 0.3}] $Y_VCT [expr {-$ygt}] $ygt
-rect m2 $X_VC1 [expr {$Y_VCT - 0.2}] $X_VCAS [expr {$Y_VCT + 0.2}]   ;# the vcas track
+riser $X_VCAS [expr {-$ygt - 0.3}] [expr {$ygt + 0.3}] [expr {-$ygt}] $ygt
 rect m2 [expr {$xc2_end - 0.3}] [expr {$ygt - 0.2}] $X_VCAS [expr {$ygt + 0.2}]
 rect m2 [expr {$xc2_end - 0.3}] [expr {-$ygt - 0.2}] $X_VCAS [expr {-$ygt + 0.2}]
 
@@ -346,14 +347,16 @@ via v2 $X_RG1 -0.8
 rect m2 $X_RIB1 -0.25 $ring_l 0.25
 via v2 $X_RIB1 0
 # MSR1P in an n-well joined to MRB1's (on ib1), gate hold_b
-set yg [holdsw msr1p pfet_01v8 0.42 $xsw 4.0 -1 [list g1 $X_RG1] [list ib1 $X_RIB1]]
+set yg [holdsw msr1p pfet_01v8 $MSR1P_W $xsw 4.0 -1 [list g1 $X_RG1] [list ib1 $X_RIB1]]
 rect nwell [expr {$xsw - 0.75}] 2.0 [expr {$ring_l + 0.6}] 4.65
 rect m2 [expr {$xsw - 0.18}] [expr {$yg - 0.2}] $X_HOLDB [expr {$yg + 0.2}]
 via v2 $X_HOLDB $yg
-riser $X_HOLDB [expr {$yg - 0.3}] [expr {$yg + 1.0}]
-set ygp $yg
+# the hold_b pin stays at 3.3 um whatever MSR1P's width: the macro runs
+# hold_b's feed east at the pin's height, clear of hold's track at 2.4 um
+set Y_HOLDB 3.3
+riser $X_HOLDB [expr {$yg - 0.3}] [expr {max($yg + 1.0, $Y_HOLDB + 0.5)}]
 # MSR1N, gate hold
-set yg [holdsw msr1n nfet_01v8 0.42 $xsw -3.5 -1 [list g1 $X_RG1] [list ib1 $X_RIB1]]
+set yg [holdsw msr1n nfet_01v8 $MSR1N_W $xsw -3.5 -1 [list g1 $X_RG1] [list ib1 $X_RIB1]]
 rect m2 [expr {$xsw - 0.18}] [expr {$yg - 0.2}] $X_HOLD [expr {$yg + 0.2}]
 via v2 $X_HOLD $yg
 riser $X_RG1 -2.5 5.5
@@ -391,10 +394,11 @@ pin ib2   m3 $X_IB2 0 5
 pin irb1  m3 $X_IRB1 0 6
 pin irb2  m3 $X_IRB2 0 7
 pin vcas  m3 $X_VCAS 0 8
-pin hold  m3 $X_HOLD 0 9
-pin hold_b m3 $X_HOLDB [expr {$ygp + 0.5}] 10
-pin vdd   m2 [expr {$xrd}] $Y_VDD 11
-pin vss   m2 [expr {$X_GR_L + 2.0}] $Y_VSS 12
+pin vcas1 m3 $X_VC1 0 9
+pin hold  m3 $X_HOLD 0 10
+pin hold_b m3 $X_HOLDB $Y_HOLDB 11
+pin vdd   m2 [expr {$xrd}] $Y_VDD 12
+pin vss   m2 [expr {$X_GR_L + 2.0}] $Y_VSS 13
 pin g1    m3 $X_G1 $ymid
 pin g2    m3 $X_G2 $ymid
 pin x     m2 [expr {$x23_end + 0.8}] 0
