@@ -714,6 +714,47 @@ dark only. Plot: doc/offset_trim.png.
     patched schematic): both were rebased onto the redrawn core so that each
     fault's layout matches its schematic.
 
+83. **headroom_m1, the mend: a gate line of Mc1's own** (what-ifs on the
+    schematic with `signoff sim ... dark --schematic` at the five corners,
+    node values from the same decks rerun with extra prints, 2026-12-23).
+    First try: vcas1 = v(ib1) + 10 uA x Rls, with Rls from ib1 (v(in) plus
+    M0's Vgs at a fixed current, so the line follows v(in) with light and
+    temperature). It followed temperature (M1's Vds 0.403 V at ss_hot and
+    at ss_cold, dark, s = 1) but not light: vcas1 had to sit at 1.49 V at
+    ss_hot, where Mc1's Vgs is 0.73 V (lvt, with 0.76 V of source-body
+    bias), so MPv1 had 0.05 to 0.08 V of Vsd under vddb and starved at 300
+    uA. Cause beneath: the sum of M1's and Mc1's Vds, v(dp) - v(in), was
+    only 0.47 V at ss_hot, 300 uA, full-scale code, against the 0.5 V that
+    the two rows need. Fix: Rs 285 to 215 ohm (2/8.6), which lowers v(in)
+    by 0.08 V dark and the 300 uA rise from 0.098 to 0.078 V, and Rls 204
+    um (0.3 V). Rows on the schematic: headroom_m1 0.326 V worst (ss_cold),
+    headroom_mc1 0.219 V worst (ss_hot). Cost of the lower Rs, schematic,
+    five corners against the previous schematic: Zt worst 57.97 to 57.27
+    dBohm (ff_cold), f_hi at ss_hot 1046 to 1175 MHz, noise worst 0.795 to
+    0.857 uArms (ff_hot), eye at 50 uApp worst 40.0 to 36.5 mV (ff_cold);
+    offset_sigma at ss_cold 16.5 to 16.7 mV (same seed). With Rs and RD the
+    only resistors in the path, Rs trades gain for bandwidth one for one.
+84. **feed_match -0.54 % once MPv1's 10 uA went into ib1** (bias_op on the
+    schematic, 2026-12-23). A first copy, MPv2 straight into ib2, left MPv1
+    0.8 uA short: its Vsd is 0.2 to 0.4 V against MPv2's 1 V, and an L 0.5
+    PMOS loses about 8 % of its current over that difference. L 2 for both
+    (64/2) matched them but moved their current with the process against
+    MPr's L 0.5 (M1's Vds 0.22 V at ss_cold). Fix: MPv1 and MPv2 16/0.5 like
+    MPr, and an lvt diode MNd2 16/0.5 under MPv2 that lifts its drain to
+    within 0.05 V of MPv1's: feed_match -0.25 to -0.34 %, as before.
+85. **wake_time 38 us at ss_cold (not settled) after Rs went to 215 ohm**
+    (wake on the schematic, 2026-12-23). Cause: while hold is high, g1
+    (Cc2, 3 pF) follows g0 through MSR1P 0.42/0.15, whose on-resistance
+    with Cc2 lagged 0.7 mV behind v(in)'s late rise when hold fell, and
+    RB1 then takes tens of us to close the gap (0.7 mV at g1 is about 5 mV
+    at the outputs). Fix: MSR1P 2/0.15: wake 1.9 us at ss_cold, hold step
+    -0.33 mV.
+86. **Cv1 as a MOS capacitor (48/4, 1.7 pF) or a MIM (20 x 20, 0.8 pF)**:
+    the same rows within 0.2 dB of psrr and 1 % of f_hi on the schematic;
+    the MIM is drawn (it can sit over devices), with a pole near 10 MHz
+    above which M1's Vds stops following v(in); the step this leaves in
+    Zt between 1 and 100 MHz is 0.1 dB (ac, ss_hot).
+
 ### Floor plans of the drawn cells
 Each layout script opens with its title only; its floor plan, in short:
 
