@@ -35,6 +35,7 @@ set ROW_N1 {
     {MNrb1  nfet_01v8     1   16   1 irb1    nsub    vss}
     {MNa    nfet_01v8     4   1    1 ga      vr      vss}
     {MNf    nfet_01v8_lvt 8   0.5  2 pdd     ga      vr}
+    {MNd2   nfet_01v8_lvt 16  0.5  4 vd2     vd2     ib2}
 }
 # MCf (24/16, nf 6) as two cells of three fingers
 set ROW_P1 {
@@ -54,6 +55,8 @@ set ROW_P2 {
     {MPdd   pfet_01v8_lvt 32 4 8  pdd     pdd  vdd}
     {MPm    pfet_01v8_lvt 32 4 8  vbn_dac pdd  vdd}
 }
+# MPv1 | MPv | MPv2: the three 10 uA sources side by side, MPv1 and MPv2
+# (ib1's and ib2's shares) either side of MPv, alike in their surroundings
 set ROW_P3 {
     {MP1m  pfet_01v8 24 2   12 nsub    vp1u vdd}
     {MPrb2 pfet_01v8 1  16  1  irb2    vp1u vdd}
@@ -61,7 +64,9 @@ set ROW_P3 {
     {MPcr  pfet_01v8 32 0.5 8  vbp     vpc  xr}
     {MPd   pfet_01v8 16 0.5 4  xd      vbp  vdd}
     {MPcd  pfet_01v8 16 0.5 4  ga      vpc  xd}
+    {MPv1  pfet_01v8 16 0.5 4  vcas1   vbp  vdd}
     {MPv   pfet_01v8 16 0.5 4  vcas    vbp  vdd}
+    {MPv2  pfet_01v8 16 0.5 4  vd2     vbp  vdd}
     {MPb   pfet_01v8 64 0.5 16 xb      vbp  vdd}
     {MPcb  pfet_01v8 64 0.5 16 vbn_buf vpc  xb}
 }
@@ -74,6 +79,12 @@ set RES {
     {Rf   0.5 20 50 vbpf vbp}
     {Rcb  0.5 2  32.5 vpc vbp}
 }
+# Rls east of the PMOS rows' n-well, both ends down into channel 1, where ib1
+# and vcas1 run (in the block above it would cost two tracks in the top channel);
+# 6 bars of 34 end under the top channel, where the block's resistor ends come down
+set RES_E {
+    {Rls  0.5 6  34   vcas1 ib1}
+}
 # MIMs: {name side top-plate bottom-plate}
 set CAPS {
     {Ch  17 tdel vss}
@@ -81,6 +92,7 @@ set CAPS {
     {Cga 8  ga   vss}
 }
 set CVPC_W 31      ;# Cvpc, vpc (top plate) to vdd, over the MP1/MP2 array
+set CV1_W 20       ;# Cv1, vcas1 (top plate) to vss, east of the NMOS rows (its top over MCf's end)
 
 # ---- the shared drawing procedures (layout/lib.tcl); the cell's folder ----
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
@@ -156,29 +168,81 @@ set XR_END [lmax [lmap r $rows {lindex $r 3}]]
 # list the nets of a terminal list in order of first appearance
 proc nets_of {terms} { set n {}; foreach t $terms { if {[lindex $t 0] ni $n} { lappend n [lindex $t 0] } }; return $n }
 
-# ---- the resistor block (top right): bar cells, joins, and the end terminals ----
-set X_RES [expr {$X0 + 72.0}]
-set resitems {}; set resdown {}; set x $X_RES; set RH 0
-foreach r $RES {
-    lassign $r name w nb bl na nbn
+# ---- poly resistors: a RES row's bar cell and its bars' x from x (the first bar) ----
+proc res_bars {r x} {
+    lassign $r name w nb bl
     set cell [device [string map {. p} res_${w}_$bl] sky130_fd_pr__res_generic_po [list w $w l $bl nx 1 m 1 guard 0]]
     # space the bars as the generator's nx does: the bar's width plus the poly spacing
     set pitch [expr {$w + 0.21}]
     set xs {}
     for {set i 0} {$i < $nb} {incr i} { lappend xs [expr {$x + $i * $pitch}] }
+    return [list $cell $xs $bl [expr {[lindex $xs end] + $pitch}]]
+}
+# place the bars, their bodies' bottom at yb; join bar i to bar i+1 at the top
+# for even i, at the bottom for odd i (both ends at the bottom)
+proc res_draw {cell xs bl yb} {
+    set yc [expr {$yb + $bl / 2.0}]
+    foreach x $xs { place $cell $x $yc 0 }
+    for {set i 0} {$i + 1 < [llength $xs]} {incr i} {
+        set ye [expr {$i % 2 ? $yb - 1.3 : $yb + $bl + 1.3}]
+        rect m1 [expr {[lindex $xs $i] - 0.2}] [expr {$ye - 0.2}] [expr {[lindex $xs $i+1] + 0.2}] [expr {$ye + 0.2}]
+    }
+}
+
+# ---- the resistor block (top right): bar cells, joins, and the end terminals ----
+set X_RES [expr {$X0 + 72.0}]
+set resitems {}; set resdown {}; set x $X_RES; set RH 0
+foreach r $RES {
+    lassign [res_bars $r $x] cell xs bl xn
     lappend resitems [list $cell $xs $bl]
-    lappend resdown [list $na [lindex $xs 0] 0] [list $nbn [lindex $xs end] 0]
+    lappend resdown [list [lindex $r 4] [lindex $xs 0] 0] [list [lindex $r 5] [lindex $xs end] 0]
     set RH [expr {max($RH, $bl + 4.3)}]
-    set x [expr {[lindex $xs end] + $pitch + 1.0}]
+    set x [expr {$xn + 1.0}]
 }
 set X_RES_END $x
+
+# ---- the east resistors (Rls): 1.5 um clear of the PMOS rows' n-well; their
+# ends are row 1's terminals (y from row 1's base), the bodies RLS_DY over it ----
+set RLS_DY 2.5
+set resitems_e {}; set resdown_e {}; set x [expr {$XR_END + 1.0 + 1.5}]
+foreach r $RES_E {
+    lassign [res_bars $r $x] cell xs bl xn
+    lappend resitems_e [list $cell $xs $bl]
+    foreach n [lrange $r 4 5] xe [list [lindex $xs 0] [lindex $xs end]] { lappend resdown_e [list $n $xe [expr {$RLS_DY - 1.0}]] }
+    set x [expr {$xn + 1.0}]
+}
+set X_RES_E_END $x
 
 # ---- channel heights and the rows' y, bottom up ----
 # channel k: gates of row k-1 (lower half), columns of row k (upper half)
 set chans {}
 set ups {{}}; set downs {}
 foreach r $rows { lappend downs [lindex $r 1]; lappend ups [lindex $r 2] }
+lset downs 1 [concat [lindex $downs 1] $resdown_e]
 lappend downs $resdown
+# tracks that two nets share, their spans far apart (checked before the tracks
+# are drawn): {channel net net-that-takes-its-y}, both in one half of the channel;
+# they keep the channels as high as before vcas1's branch
+set SHARE {
+    {1 hold1 vd2}
+    {1 tdel  vr}
+    {2 vmid  vd2}
+    {4 nsub  vcas1}
+    {4 xr    vd2}
+}
+# set one half's tracks from yt up: a net that takes another's y gets no track of its own
+proc half_tracks {k nets yt} {
+    global SHARE TP
+    set tr {}; set takes {}
+    foreach s $SHARE { lassign $s c a b; if {$c == $k && $b in $nets} { dict set takes $b $a } }
+    foreach n $nets { if {![dict exists $takes $n]} { lappend tr [list $n $yt]; set yt [expr {$yt + $TP}] } }
+    dict for {b a} $takes {
+        set i [lsearch -index 0 $tr $a]
+        if {$i < 0} { error "channel $k: $b shares the track of $a, which is not in its half" }
+        lappend tr [list $b [lindex $tr $i 1]]
+    }
+    return [list $tr $yt]
+}
 set Y_CH0 3.0
 set y $Y_CH0
 set bases {}
@@ -186,12 +250,15 @@ for {set k 0} {$k <= $NR} {incr k} {
     set lo [nets_of [lindex $ups $k]]
     set hi [nets_of [lindex $downs $k]]
     if {$k == 0} { set hi [concat [lsearch -all -inline -not -exact $hi vss] vss] }
-    set tr {}
-    set yt [expr {$y + 0.4}]
-    foreach n $lo { lappend tr [list $n $yt]; set yt [expr {$yt + $TP}] }
+    # vcas1's track right over vcas's: their west pins side by side
+    if {"vcas1" in $hi && "vcas" in $hi} {
+        set hi [lsearch -all -inline -not -exact $hi vcas1]
+        set hi [linsert $hi [expr {[lsearch $hi vcas] + 1}] vcas1]
+    }
+    lassign [half_tracks $k $lo [expr {$y + 0.4}]] tr yt
     if {[llength $lo]} { set yt [expr {$yt + 0.3}] }
-    foreach n $hi { lappend tr [list $n $yt]; set yt [expr {$yt + $TP}] }
-    lappend chans $tr
+    lassign [half_tracks $k $hi $yt] trh yt
+    lappend chans [concat $tr $trh]
     # leave room for the row's tap strip, then set its diffusion's base
     set base [expr {$yt + 1.1}]
     lappend bases $base
@@ -223,15 +290,12 @@ rect nwell [expr {$X0 - 0.8}] $Y_NW1 [expr {$XR_END + 1.0}] $Y_NW2
 
 # ---- the resistors ----
 set RB [expr {$Y_TOPBLK + 2.5}]     ;# bottom of the bars' bodies
-foreach it $resitems r $RES {
+foreach it $resitems { lassign $it cell xs bl; res_draw $cell $xs $bl $RB }
+foreach it $resitems_e {
     lassign $it cell xs bl
-    set yc [expr {$RB + $bl / 2.0}]
-    foreach x $xs { place $cell $x $yc 0 }
-    # join bar i to bar i+1 at the top for even i, at the bottom for odd i (both ends at the bottom)
-    for {set i 0} {$i + 1 < [llength $xs]} {incr i} {
-        set ye [expr {$i % 2 ? $RB - 1.3 : $RB + $bl + 1.3}]
-        rect m1 [expr {[lindex $xs $i] - 0.2}] [expr {$ye - 0.2}] [expr {[lindex $xs $i+1] + 0.2}] [expr {$ye + 0.2}]
-    }
+    set yb [expr {[lindex $bases 1] + $RLS_DY}]
+    if {$yb + $bl + 2.15 > [lindex $chans $NR 0 1] - 0.5} { error "the east resistors reach the top channel" }
+    res_draw $cell $xs $bl $yb
 }
 # take the resistor ends from their heads down into the top channel
 set tmp {}
@@ -281,10 +345,12 @@ for {set k 0} {$k <= $NR} {incr k} {
     }
 }
 
-# ---- metal-3 risers: used places {x y1 y2}; a free x near the wanted one ----
-set used {}
+# ---- metal-3 risers: used places {x y1 y2}, blocks {x1 y1 x2 y2} (a MIM's
+# bottom plate, which keeps other metal 3 1.2 um away: capm.2b); a free x near
+# the wanted one ----
+set used {}; set blocks {}
 proc free_x {want y1 y2} {
-    global used RP X0 XR_END
+    global used blocks RP X0 XR_END
     for {set d 0} {$d < 200} {incr d} {
         foreach x [list [expr {$want + $d * $RP}] [expr {$want - $d * $RP}]] {
             set x [g $x]
@@ -293,6 +359,10 @@ proc free_x {want y1 y2} {
             foreach u $used {
                 lassign $u ux uy1 uy2
                 if {abs($x - $ux) < $RP - 0.01 && $y1 < $uy2 + 0.6 && $y2 > $uy1 - 0.6} { set ok 0; break }
+            }
+            foreach b $blocks {
+                lassign $b bx1 by1 bx2 by2
+                if {$x > $bx1 - 1.45 && $x < $bx2 + 1.45 && $y1 < $by2 + 1.25 && $y2 > $by1 - 1.25} { set ok 0; break }
             }
             if {$ok} { return $x }
         }
@@ -375,12 +445,16 @@ riser $XR(x2) [expr {[lmin $ys_x2] - 0.3}] [expr {$YC - 1.15}] {*}$ys_x2 [expr {
 if {$XR(vpc) + 2.0 > $X_RES} { error "the resistors overlap the array's risers: X_RES >= [expr {$XR(vpc) + 2.0}]" }
 
 # run a riser from a block above (x, from ytop) down to the net's highest track,
-# with a via onto each listed bar of the block
+# or to its track in channel k, with a via onto each listed bar of the block
 proc ext_riser {net x ytop args} {
-    global used
     set tr [tracks_of $net]
     if {[llength $tr] == 0} { error "$net: no track" }
-    lassign [lindex $tr end] k y
+    riser_to $net [lindex $tr end 0] $x $ytop {*}$args
+}
+proc riser_to {net k x ytop args} {
+    global used
+    set y [track_y $k $net]
+    if {$y eq ""} { error "$net: no track in channel $k" }
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $ytop
     via v2 $x $y
     foreach yb $args { via v2 $x $yb }
@@ -442,6 +516,19 @@ foreach c $CAPS {
     set Y_TOP [expr {max($Y_TOP, $yc + $w / 2.0 + 1.0)}]
 }
 set Y_TOP [expr {max($Y_TOP, $RB + $RH)}]
+# place Cv1 between row 1's east end and Rls, its leads just over row 1's base:
+# vcas1 down to channel 1, vss to channel 0's track (tied to the ring)
+set xlo [expr {[lindex $rows 1 3] + 1.0}]
+set xhi [expr {[lindex $resitems_e 0 1 0] - 1.5}]
+set w2 [expr {$CV1_W / 2.0 + 0.93}]            ;# the cell's metal 3 either side of its centre
+if {$xhi - $xlo < 2 * $w2} { error "Cv1: [expr {2 * $w2}] um wide in a [expr {$xhi - $xlo}] um gap" }
+set xcv1 [expr {($xlo + $xhi) / 2.0}]
+set ylead [expr {[lindex $bases 1] + 0.3}]
+set ycv1 [expr {$ylead + 2.7 + $CV1_W / 2.0}]
+lassign [mim cv1 $CV1_W $xcv1 $ycv1 $ylead] xt xb yl
+riser_to vcas1 1 $xt $yl
+riser_to vss 0 $xb $yl
+lappend blocks [list [expr {$xcv1 - $w2}] [expr {$ycv1 - $CV1_W / 2.0 - 0.2}] [expr {$xcv1 + $w2}] [expr {$ycv1 + $CV1_W / 2.0 + 0.2}]]
 
 # ---- the nets' own risers: one per net with tracks in two channels or more ----
 set Y_S [expr {$Y_CH0 - 0.9}]       ;# the south pins' ends
@@ -467,20 +554,26 @@ foreach n $allnets {
 
 # ---- the guard ring, and the pins' tracks out to the edges ----
 set X_GR_L [expr {$X0 - 2.5}]
-set X_GR_R [expr {max($XR_END, $X_RES_END) + 2.0}]
+set X_GR_R [expr {max($XR_END, $X_RES_END, $X_RES_E_END) + 2.0}]
 set Y_GR_B [expr {$Y_CH0 - 2.0}]
 set Y_GR_T [expr {$Y_TOP + 1.5}]
 guard_ring $X_GR_L $Y_GR_B $X_GR_R $Y_GR_T
 set XW [expr {$X_GR_L + 1.0}]; set XE [expr {$X_GR_R - 1.0}]
 # carry the lowest track of each pin's net to its edge: west or east
-foreach n {ib1 ib2 irb1 irb2 vcas hold hold_b vdd} { grow [lindex [tracks_of $n] 0 0] $n $XW }
+foreach n {ib1 ib2 irb1 irb2 vcas vcas1 hold hold_b vdd} { grow [lindex [tracks_of $n] 0 0] $n $XW }
 foreach n {vbn_buf vbn_dac} { grow [lindex [tracks_of $n] 0 0] $n $XE }
 # tie vss's channel-0 track to the ring on both sides
 set yv [track_y 0 vss]
 grow 0 vss $X_GR_L; grow 0 vss $X_GR_R
 foreach x [list $X_GR_L $X_GR_R] { via mcon $x $yv; via v1 $x $yv }
 
-# ---- draw the tracks ----
+# ---- draw the tracks (a shared one's two spans at least 1 um apart) ----
+foreach s $SHARE {
+    lassign $s k a b
+    lassign [dict get $span $k,$a] a1 a2
+    lassign [dict get $span $k,$b] b1 b2
+    if {$a1 < $b2 + 1.0 && $b1 < $a2 + 1.0} { error "channel $k: $a ($a1 to $a2) and $b ($b1 to $b2) overlap on their shared track" }
+}
 dict for {key s} $span {
     lassign [split $key ,] k n
     lassign $s a b
@@ -489,7 +582,7 @@ dict for {key s} $span {
 }
 
 # ---- labels: the ports in the schematic's order, and the inner nets the benches probe ----
-set order {iref ib1 ib2 irb1 irb2 vcas vbn_buf vbn_dac pd hold hold_b vdd vss}
+set order {iref ib1 ib2 irb1 irb2 vcas vcas1 vbn_buf vbn_dac pd hold hold_b vdd vss}
 foreach n $order {
     set p [expr {[lsearch $order $n] + 1}]
     if {$n in $SOUTH} {
