@@ -113,7 +113,7 @@ put Xbufn out_buffer [expr {$XVN - 1.0 + [bx out_buffer 0]}] $oy_buf 1
 if {[edge Xbufp e] > [edge Xbufn w] - 0.5} { error "the followers overlap: dp and dn are too close" }
 set XC_E [tcl::mathfunc::max [edge Xcore e] [edge Xbufn e] [edge Xdac e]]
 # give each net of the channel between the core and bias_tree a column, 1 um apart
-set CH_NETS {vbn_dac vbn_buf hold_b hold irb1 ib1 irb2 ib2 vcas}
+set CH_NETS {vbn_dac vbn_buf hold_b hold irb1 ib1 irb2 ib2 vcas vcas1}
 set XCH [expr {$XC_E + 1.5}]
 foreach n $CH_NETS { dict set COL $n $XCH; set XCH [expr {$XCH + 1.0}] }
 set ox_bias [expr {$XCH + 1.0 - [bx bias_tree 0]}]
@@ -192,7 +192,7 @@ dict set FROM vbn_buf [list m2 $Y_VBB]
 dict set FROM vbn_dac [list m2 $Y_VBD]
 
 # ---- the core's feeds: run metal 4 east from their risers, one track each ----
-set FEED_Y {hold_b 0 hold 2.4 irb1 1.6 ib1 0.8 irb2 0.0 ib2 -0.8 vcas -1.6}
+set FEED_Y {hold_b 0 hold 2.4 irb1 1.6 ib1 0.8 irb2 0.0 ib2 -0.8 vcas -1.6 vcas1 -2.4}
 dict for {net dy} $FEED_Y {
     lassign [P Xcore $net] x y
     set yt [expr {$net eq "hold_b" ? $y : [PY Xcore ib1] + $dy}]
