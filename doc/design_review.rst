@@ -374,15 +374,18 @@ finding stands in ``signoff/pending``.
      - ``headroom_m1`` at ss_hot, 300 uA, full-scale code: a cascode on M1
        and a filter drop in RD's path together took more than M1's 0.524 V
      - serious
-     - RD1 and RD2 stay on vdd; only bias_tree is filtered; Mc1 lvt and wide
-       on vcas
+     - RD1 and RD2 stay on vdd; only bias_tree is filtered; Mc1 lvt and wide,
+       first on vcas, then on a gate line of its own, vcas1 = v(ib1) plus 10
+       uA through Rls, with Rs 285 to 215 ohm so that M1 and Mc1 both fit
+       under dp at ss_hot, 300 uA, full-scale code (design notes, items 75
+       and 83 to 85)
      - rows ``headroom_m1``, ``headroom_mc1`` (new), ``headroom_ib1``,
-       ``trim_range`` and the psrr rows
-     - not met, in ``signoff/pending``: with Mc1 on vcas, M1's own Vds is
-       0.190 V at ss_hot and 0.289 V at ss_cold (300 uA, s = 1) against 0.3
-       V; headroom_mc1 0.286 V, trim_range 144.4 mV, headroom_ib1 0.343 V
-       met (merged extraction, ``signoff sim`` dark and dac_steps,
-       2026-12-23; design notes, item 75)
+       ``trim_range``, ``feed_match``, ``wake_time`` and the psrr rows
+     - met: headroom_m1 0.325 V worst (ss_cold), headroom_mc1 0.221 V worst
+       (ss_hot), headroom_ib1 0.444 V, feed_match -0.33 % worst, wake_time
+       8.8 us worst, psrr -16.80 dB worst (merged extraction, ``signoff
+       sim`` dark, bias_op, wake and psrr, 2026-12-23). With Mc1 on vcas,
+       M1 had 0.190 V at ss_hot (item 75)
    * - R13
      - the offset mend rested on a wrong share; merging re-deals
        ``offset_sigma`` with about a one-in-four chance of reading over 20 mV

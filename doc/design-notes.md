@@ -646,8 +646,8 @@ dark only. Plot: doc/offset_trim.png.
     ss_hot against 1046) and 360/0.15 (0.236 V, 707 MHz): Mc1's drain
     junction sits on dp. Not tried: a gate line of Mc1's own, whose
     temperature slope follows v(in) rather than Mc2's source. M1's Vdsat
-    there is about 0.13 V, so it stays saturated; the row stands unmet in
-    `signoff/pending`.
+    there is about 0.13 V, so it stays saturated; the row stood unmet in
+    `signoff/pending` until the mend of item 83.
 76. **supply_filter's MIMs did not join vss in the first drawing** (LVS: 4
     MIMs, three bottom plates on nets of their own). Cause: the kit's
     generator brings the bottom plate up to a metal-4 strip CM_W/2 + 0.43 to
@@ -733,7 +733,14 @@ dark only. Plot: doc/offset_trim.png.
     dBohm (ff_cold), f_hi at ss_hot 1046 to 1175 MHz, noise worst 0.795 to
     0.857 uArms (ff_hot), eye at 50 uApp worst 40.0 to 36.5 mV (ff_cold);
     offset_sigma at ss_cold 16.5 to 16.7 mV (same seed). With Rs and RD the
-    only resistors in the path, Rs trades gain for bandwidth one for one.
+    only resistors in the path, Rs trades gain for bandwidth: 0.7 dB of Zt
+    for 12 % of f_hi.
+    On the merged extraction, drawn (`signoff sim` of the sign-off
+    configuration, dark, ac, noise, psrr, wake, bias_op and core_ac, five
+    corners, 2026-12-23): headroom_m1 0.325 V worst (ss_cold),
+    headroom_mc1 0.221 V (ss_hot), Zt 57.30 dBohm worst (ff_cold), f_hi
+    888 MHz at ss_hot (811 before), noise 0.838 uArms worst (ff_hot), psrr
+    -16.80 dB worst (-16.36 before), coupling 0.920.
 84. **feed_match -0.54 % once MPv1's 10 uA went into ib1** (bias_op on the
     schematic, 2026-12-23). A first copy, MPv2 straight into ib2, left MPv1
     0.8 uA short: its Vsd is 0.2 to 0.4 V against MPv2's 1 V, and an L 0.5
@@ -755,6 +762,33 @@ dark only. Plot: doc/offset_trim.png.
     above which M1's Vds stops following v(in); the step this leaves in
     Zt between 1 and 100 MHz is 0.1 dB (ac, ss_hot).
 
+87. **tia_core redrawn for vcas1, Rs 2/8.6 and MSR1P 2/0.15** (`signoff run
+    signoff/tia_core.toml`, 2026-12-23: PASS, zt_core 58.49 dBohm worst at
+    ff_cold against 59.16 before, the lower Rs). Met before sign-off: the
+    shorter Rs let the script's own rule pull the `in` line down to 0.25 um
+    over the M1/M0 row's ib1 gate bar (1.3 fF from in to ib1); fix: the line
+    keeps 1.3 um over the row and Rs reaches it by a 1.4 um metal-1 lead (in
+    +0.06 fF in the core's extraction). MSR1P's wider gate moved its pad and
+    would have put the hold_b pin at 2.5 um, 0.1 um from the macro's hold
+    track at 2.4 um; fix: the pin held at 3.3 um. The vcas1 riser at Mc1's
+    old gate riser sat 0.8 um from irb2's; irb2's moved to 1.0 um (the cell
+    is 0.2 um wider, 92.88 x 98.40 um).
+88. **bias_tree redrawn with MPv1, MPv2, MNd2, Rls and Cv1** (`signoff run
+    signoff/bias_tree.toml`, 2026-12-23: PASS, feed_match_leaf -0.25 to
+    -0.33 %). DRC: capm.11 (Magic) and capm.2b_a (KLayout) failed where
+    vcas1's riser landed 0.97 um from Cv1's bottom plate (1.2 um needed):
+    the riser placer did not know the MIM; fix: free_x keeps risers 1.45 um
+    (x) and 1.25 um (y) clear of every plate it is given. The five new nets'
+    tracks made the cell 3.0 um taller; fix: five pairs of nets whose spans
+    lie far apart share a track (the script stops if a pair's spans come
+    within 1 um), and the outline stays 129.17 x 142.38 um.
+89. **The macro with vcas1** (`signoff run signoff/rx_frontend_macro.toml`,
+    2026-12-23: PASS): one more channel column and a metal-4 feed track at
+    ib1's height less 2.4 um; the macro is 246.95 x 192.27 um (1.2 um
+    wider). Wire between the leaves from the extractions (the macro's
+    capacitance on a net less its leaves'): in 3.22 fF, dp 8.52 fF, dn 9.06
+    fF (6 % apart).
+
 ### Floor plans of the drawn cells
 Each layout script opens with its title only; its floor plan, in short:
 
@@ -762,8 +796,9 @@ Each layout script opens with its title only; its floor plan, in short:
   its own n-well, Rs, the M1/M0 common-centroid array, the in riser, Mc1,
   MRB2, the M2/M3 array and Mc2; each cascode's source bar continues its
   mirror's drain bar at the row's middle height (xm1 passes under the in
-  riser), and a metal-2 track under the row joins Mc1's gates to Mc2's vcas
-  riser; above the row Cc2 (g1 to vss) and Cc1 (g2 over in, its
+  riser); Mc1's gates go down their own vcas1 riser at Mc1's right end and
+  Mc2's down the vcas riser at Mc2's, both ports on metal 3 at y = 0; above
+  the row Cc2 (g1 to vss) and Cc1 (g2 over in, its
   bottom-plate strip over the in riser); below it a substrate tap strip, the
   vss rail, RD1/RD2 interdigitated with tied dummy bars under the right half
   (RD1's dp end under Mc1, RD2's dn end beside Mc2), and the vdd rail; the
@@ -793,7 +828,11 @@ Each layout script opens with its title only; its floor plan, in short:
   riser a net joining the tracks: at the bottom the matched NMOS group MNpc |
   MNp | MN0 | MN0c | MN1u | MN1uc (each lvt cascode beside its own device),
   then the other NMOS, each on a p-tap strip, then three PMOS rows in one
-  n-well (the vcas feed MPv with MPd and MPcd in the top one).
+  n-well (the vcas feed MPv, between MPv1 and MPv2, with MPd and MPcd in
+  the top one; MNd2 at the east end of the second NMOS row); east of the
+  NMOS rows Cv1 (MIM) and Rls (six bars of 34 um), whose ends drop into
+  the channel where ib1 and vcas1 run; vcas1's port beside vcas's on the
+  west side.
 - `supply_filter`: Rflt at the west end (top end vdd, bottom end vddb);
   east of it four rows of Mdec (26 fingers each, source and drain columns
   on a vss bar, gates on a vddb bar above and below), a substrate tap strip
