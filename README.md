@@ -5,7 +5,7 @@ differential pair of source-follower outputs to a limiting amplifier, 56 dBohm
 of differential transimpedance over 700 MHz for 1.25 Gb/s lanes, with a
 production offset trim on six static pins and a lane power-down pin `pd`.
 Supply 1.62 to 1.98 V, 0 to 100 C, average photocurrent 30 to 300 uA. The
-macro is drawn (245.8 x 192.3 um) and comes with its LEF (written by Magic
+macro is drawn (247.0 x 192.3 um) and comes with its LEF (written by Magic
 from the layout) and a Verilog view of its ports (`views/rx_frontend.v`).
 
 The input core is a capacitor cross-coupled gm-boosted common-gate /
@@ -13,7 +13,8 @@ common-source pair with a modified floating bias (after Jalali, Nabavi,
 Moravvej-Farshi and Fotowat-Ahmady, "Low-noise differential transimpedance
 amplifier structure based on capacitor cross-coupled gm-boosting scheme",
 Elsevier, 2008, Fig. 9 with the bias of Fig. 7): M1 is common-gate at the
-photodiode with a source resistor Rs (cascoded by Mc1), M2 common-source
+photodiode with a source resistor Rs (cascoded by Mc1, whose gate line
+vcas1 follows v(in)), M2 common-source
 (cascoded by Mc2) with its gate driven from the input through the MIM
 capacitor Cc1; floating mirrors (20:12 both) hold both currents, and subthreshold MOS resistors
 RB1, RB2 set the low corner with Cc; while `hold` is high, switches short RB1
@@ -30,7 +31,7 @@ MOS and MIM capacitance), for supply rejection.
                        |    hold switches across RB1 and RB2                    |              own supply)
                        |    tia_core                      out_buffer (twice)     |
  Iref 20 uA (own       |                                                        |
- supply) --------------+-> iref: bias_tree (on vddb): ib1 ib2 irb1 irb2 vcas    |
+ supply) --------------+-> iref: bias_tree (on vddb): ib1 ib2 irb1 irb2 vcas(1) |
                        |    supply_filter: vdd -- 50 ohm -- vddb, 23 pF to vss  |
  pd -------------------+-> pd:   vbn_buf, vbn_dac, hold, hold_b; pd gates all   |
  trim pins m0..m4, s --+-> trim_dac: binary-weighted sinks at dp or dn           |
@@ -135,13 +136,14 @@ from each configuration's `signoff run` in the same `.ci/run`:
 
 Wire between the leaves (Magic's extraction of the macro less the leaves'
 own, each net's capacitance summed from build/extracted/, 2026-12-23): 3.2
-fF at `in` (budget 20), 8.5 fF at `dp` and 8.9 fF at `dn` (budget 30 each,
-4.5 % apart, budget 10 %). Layout picture: `doc/rx_frontend_layout.png`.
+fF at `in` (budget 20), 8.5 fF at `dp` and 9.1 fF at `dn` (budget 30 each,
+6 % apart, budget 10 %). Layout picture: `doc/rx_frontend_layout.png`.
 
-Not met, in `signoff/pending`: M1's own Vds under its new cascode Mc1,
-0.190 V at ss_hot (300 uA, full-scale code) against the project's 0.3 V; M1
-stays saturated (its Vdsat there is about 0.13 V), and the mend, a gate line
-of Mc1's own, is not drawn (design notes, item 75). The supply rejection
+`signoff/pending` is empty: every row is met. M1's own Vds under its
+cascode Mc1 holds 0.3 V at every corner (0.325 V worst, ss_cold) now that
+Mc1 has a gate line of its own, vcas1, which is ib1 plus 10 uA through a 20
+kohm poly resistor, and Rs is 215 ohm, for which Zt gave 0.7 dB and f_hi
+gained 12 % (design notes, items 83 to 89). The supply rejection
 meets its budget after a third attempt (design notes, items 73 and 74), and
 the offset spread now has its margin: three 30-sample deals at ss_cold read
 10.65, 13.32 and 15.62 mV (about 13.4 mV pooled, budget 17; item 78).
