@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 320 -790 0 1 {name=l1 sig_type=std_logic lab=xm1}
 C {devices/lab_pin.sym} 280 -760 0 0 {name=l2 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 320 -730 0 1 {name=l3 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 320 -760 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {M1 120/0.3 nf=20: common gate, gm about 10 mS at 0.6 mA; L 0.3 and 6 um fingers give 1.44 times the gate area of 95/0.25 (a 1.2 times smaller Vt sigma) at the same W/L; 20 fingers to M0 12 (1.67:1) centre the dark offset (-1 to +10 mV over the corners, schematic) now that Mc1 holds M1's Vds near 0.4 V, below M0's Vgs} 390 -780 0 0 0.15 0.15 {}
+T {M1 120/0.3 nf=20: common gate, gm about 10 mS at 0.6 mA; L 0.3 and 6 um fingers give 1.44 times the gate area of 95/0.25 (a 1.2 times smaller Vt sigma) at the same W/L; 20 fingers to M0 12 (1.67:1) with M1's Vds at 0.33 to 0.40 V under Mc1, below M0's Vgs: the dark offset reads -5.9 to +17.9 mV over the corners (dark, merged extraction), inside the trim range} 390 -780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -620 0 0 {name=M0
 L=0.3
 W=72

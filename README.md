@@ -60,9 +60,8 @@ macro's Magic extraction (capacitance only, the wiring between the leaves
 included) with its parallel fingers joined (`make merged`), and the block
 benches the leaves' own extractions, joined the same way. The figures
 below are from `.ci/run` on a clean clone of this tree with an empty HOME
-(2026-12-23, commit 3d7163b; `signoff run signoff/rx_frontend.toml`, its
-table in `build/signoff/rx_frontend/spec/table.md`; the `signoff sim` runs of
-`make datasheet-runs` on the same tree gave the same figures): tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, 0 / 100 C, res
+(2026-12-23, commit 084ddd4; `signoff run signoff/rx_frontend.toml`, its
+table in `build/signoff/rx_frontend/spec/table.md`): tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, 0 / 100 C, res
 and cap high), ff_cold and ff_hot (ff, 1.98 V, 0 / 100 C, res and cap low),
 30 fixed-seed mismatch samples at ss_cold and ss_hot. `ac` and `noise` run
 at 30 and 300 uA average, each at trim code 0 and at full scale with either
@@ -70,18 +69,18 @@ sign, and every printed value is judged, so a row holds the worst case.
 
 | row | limit | worst | where | best |
 |---|---|---|---|---|
-| Differential transimpedance at 10 MHz | >= 56 dBohm | 57.98 dBohm | ff_cold | 61.56 |
-| ... in 30 mismatch samples, ss_cold and ss_hot | >= 56 dBohm | 60.62 dBohm | ss_cold sample 28 | 61.76 |
-| Upper -3 dB bandwidth | >= 700 MHz | 810.9 MHz | ss_hot | 1454 |
-| Lower -3 dB corner | <= 1000 kHz | 5.41 kHz | ff_cold | 3.67 |
-| Input-referred noise, 10 kHz to 1 GHz | <= 1.2 uArms | 0.780 uArms | ff_hot | 0.592 |
-| PRBS7 eye at 50 uA peak-to-peak (37.5 uA average) | >= 18 mV | 40.02 mV | ff_cold | 58.39 |
-| PRBS7 eye at 300 uA average | open | 323.7 mV | ff_cold | 458.5 |
-| PRBS7 eye at 30 uA average, typical (first milestone) | open | 38.03 mV | tt | |
-| Output offset after trim, 30 samples, ss_cold and ss_hot | <= 5 mV | 2.59 mV | ss_hot sample 16 | 0.02 |
-| Power, typical 1.8 V (dark, code 0 and both full-scale codes) | <= 12 mW | 5.52 mW | tt | 5.49 |
-| Model against transistors, Zt at 10 MHz | <= 0.5 dB | 0.031 dB | ss_hot | 0.0025 |
-| Sensitivity at BER 1e-12, 0.9 A/W (stretch) | <= -18 dBm | -20.69 dBm | ff_hot | -21.49 |
+| Differential transimpedance at 10 MHz | >= 56 dBohm | 57.30 dBohm | ff_cold | 60.71 |
+| ... in 30 mismatch samples, ss_cold and ss_hot | >= 56 dBohm | 59.91 dBohm | ss_cold sample 5 | 60.89 |
+| Upper -3 dB bandwidth | >= 700 MHz | 888.4 MHz | ss_hot | 1437 |
+| Lower -3 dB corner | <= 1000 kHz | 6.40 kHz | ff_cold | 4.09 |
+| Input-referred noise, 10 kHz to 1 GHz | <= 1.2 uArms | 0.838 uArms | ff_hot | 0.630 |
+| PRBS7 eye at 50 uA peak-to-peak (37.5 uA average) | >= 18 mV | 36.64 mV | ff_cold | 53.35 |
+| PRBS7 eye at 300 uA average | open | 294.6 mV | ff_cold | 427.3 |
+| PRBS7 eye at 30 uA average, typical (first milestone) | open | 34.89 mV | tt | |
+| Output offset after trim, 30 samples, ss_cold and ss_hot | <= 5 mV | 2.50 mV | ss_cold sample 19 | 0.17 |
+| Power, typical 1.8 V (dark, code 0 and both full-scale codes) | <= 12 mW | 5.60 mW | tt | 5.57 |
+| Model against transistors, Zt at 10 MHz | <= 0.5 dB | 0.018 dB | ss_cold | 0.0017 |
+| Sensitivity at BER 1e-12, 0.9 A/W (stretch) | <= -18 dBm | -20.36 dBm | ff_hot | -21.25 |
 | trim_reg's self-checking bench | 0 failures | 0 | | |
 | trim_reg's reset test | 0 unknown outputs | 0 | | |
 | trim_reg's setup slack, slow and fast, 5 % derate | >= 0 ns | 13.80 ns | slow | |
@@ -93,31 +92,31 @@ power-down, and what the model must get right beyond 10 MHz), same runs:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| random dark offset sigma, 30 samples (`offset`) | <= 20 mV | 10.65 mV, 9.67 mV | ss_cold, ss_hot |
-| outputs' common mode (30 and 300 uA, code 0 and full scale) | 0.3 to 1.05 V | 0.325 V low, 0.937 V high | ss_cold, ff_hot |
-| M1 Vds under its cascode Mc1 (dark and 300 uA, code 0 and both full-scale codes) | >= 0.3 V | 0.190 V, not met | ss_hot |
-| Mc1 Vds | >= 0.2 V | 0.286 V | ss_cold |
-| M2 Vds | >= 0.2 V | 0.469 V | ss_hot |
-| Mc2 Vds | >= 0.2 V | 0.411 V | ss_cold |
-| follower tail Vds | >= 0.15 V | 0.248 V | ss_cold |
-| ib1 source Vsd (from vddb) | >= 0.25 V | 0.343 V | ss_cold |
-| ib2 source Vsd (from vddb) | >= 0.25 V | 0.806 V | ss_cold |
-| irb1 sink Vds | >= 0.1 V | 0.239 V | ff_cold |
-| irb2 source Vsd (from vddb) | >= 0.1 V | 0.186 V | ss_cold |
-| trim LSB at the outputs | 3.5 to 6 mV | 4.70 to 5.47 mV | ss_hot, ff_cold |
-| trim range at the outputs, each sign | >= 140 mV | 144.42 mV | ss_hot |
-| ... at ff, 1.62 V, 100 C (a crossing) | >= 140 mV | 146.7 mV | ff_hot at 1.62 V |
-| coupling Cc1/(Cc1 + Cp) at 10 MHz (`core_ac`) | >= 0.9 | 0.921 | ff_cold |
+| random dark offset sigma, 30 samples (`offset`) | <= 20 mV | 16.58 mV, 15.36 mV | ss_cold, ss_hot |
+| outputs' common mode (30 and 300 uA, code 0 and full scale) | 0.3 to 1.05 V | 0.309 V low, 0.921 V high | ss_hot, ff_hot |
+| M1 Vds under its cascode Mc1 (dark and 300 uA, code 0 and both full-scale codes) | >= 0.3 V | 0.325 V | ss_cold |
+| Mc1 Vds | >= 0.2 V | 0.221 V | ss_hot |
+| M2 Vds | >= 0.2 V | 0.467 V | ss_hot |
+| Mc2 Vds | >= 0.2 V | 0.401 V | ss_cold |
+| follower tail Vds | >= 0.15 V | 0.234 V | ss_hot |
+| ib1 source Vsd (from vddb) | >= 0.25 V | 0.444 V | ss_hot |
+| ib2 source Vsd (from vddb) | >= 0.25 V | 0.803 V | ss_cold |
+| irb1 sink Vds | >= 0.1 V | 0.170 V | ff_cold |
+| irb2 source Vsd (from vddb) | >= 0.1 V | 0.183 V | ss_cold |
+| trim LSB at the outputs | 3.5 to 6 mV | 4.68 to 5.47 mV | ss_hot, ff_cold |
+| trim range at the outputs, each sign | >= 140 mV | 144.04 mV | ss_hot |
+| ... at ff, 1.62 V, 100 C (a crossing) | >= 140 mV | 146.5 mV | ff_hot at 1.62 V |
+| coupling Cc1/(Cc1 + Cp) at 10 MHz (`core_ac`) | >= 0.9 | 0.920 | ff_cold |
 | follower gain into the LA (`buffer_ac`) | >= 0.8 | 0.861 | ss_hot |
 | ib1 against ib2 (`bias_op`) | within 0.5 % | -0.34 % | ff_hot |
 | trim reference loop's step, peak over settled change (`ref_step`) | <= 1.1 | 1.000 | every corner |
-| the model's f_hi against the transistors' (`model`) | within 10 % | -1.48 % | ff_cold |
-| the model's input-referred noise (`model`) | <= 1.2 uArms | 0.724 uArms | ff_hot |
+| the model's f_hi against the transistors' (`model`) | within 10 % | -1.31 % | ff_cold |
+| the model's input-referred noise (`model`) | <= 1.2 uArms | 0.781 uArms | ff_hot |
 | the macro's supply current with `pd` high (`pdown`) | <= 10 uA | 0.74 uA | ff_hot |
-| wake: `pd` falls to outputs within 2 mV, supply within 1 % (`wake`) | <= 20 us | 9.45 us | ff_cold |
-| hold after `pd` falls (`wake`) | 3 to 10 us | 4.49 to 4.91 us | ff_cold, ss_cold |
-| supply rejection, 10 kHz to 1 GHz (`psrr`) | <= -15 dB | -16.36 dB | ss_hot, 1 GHz |
-| ... in 30 mismatch samples | <= -15 dB | -16.01 dB | ss_hot sample 21 |
+| wake: `pd` falls to outputs within 2 mV, supply within 1 % (`wake`) | <= 20 us | 8.76 us | tt |
+| hold after `pd` falls (`wake`) | 3 to 10 us | 4.47 to 4.89 us | ff_cold, ss_cold |
+| supply rejection, 10 kHz to 1 GHz (`psrr`) | <= -15 dB | -16.80 dB | ss_hot |
+| ... in 30 mismatch samples | <= -15 dB | -16.25 dB | ss_hot sample 26 |
 | trim_reg's reset test on the routed netlist (`flow`) | 0 unknown outputs | 0 | |
 
 Each leaf and the macro sign off in a configuration of their own (kind
@@ -127,12 +126,12 @@ from each configuration's `signoff run` in the same `.ci/run`:
 
 | cell | size | its row | worst |
 |---|---|---|---|
-| `tia_core` | 92.7 x 98.6 um | `zt_core` >= 58 dBohm | 59.16 dBohm (ff_cold) |
+| `tia_core` | 92.9 x 98.4 um | `zt_core` >= 58 dBohm | 58.49 dBohm (ff_cold) |
 | `bias_tree` | 129.17 x 142.38 um | `feed_match_leaf` within 0.5 % | -0.335 % (ff_hot) |
 | `supply_filter` | 132.9 x 39.8 um | `filter_1g` <= -15 dB | -15.44 dB (ff_cold) |
 | `out_buffer` | 19.7 x 19.6 um | `follower_gain_leaf` >= 0.8 | 0.862 (ss_hot) |
 | `trim_dac` | 43.4 x 45.8 um | `dac_monotonic` >= 0.5 mV | 5.09 mV (ff_cold) |
-| `rx_frontend` (the macro) | 245.8 x 192.3 um | `f_hi_macro` >= 700 MHz | 810.6 MHz (ss_hot) |
+| `rx_frontend` (the macro) | 247.0 x 192.3 um | `f_hi_macro` >= 700 MHz | 888.1 MHz (ss_hot) |
 
 Wire between the leaves (Magic's extraction of the macro less the leaves'
 own, each net's capacitance summed from build/extracted/, 2026-12-23): 3.2
@@ -146,13 +145,14 @@ kohm poly resistor, and Rs is 215 ohm, for which Zt gave 0.7 dB and f_hi
 gained 12 % (design notes, items 83 to 89). The supply rejection
 meets its budget after a third attempt (design notes, items 73 and 74), and
 the offset spread now has its margin: three 30-sample deals at ss_cold read
-10.65, 13.32 and 15.62 mV (about 13.4 mV pooled, budget 17; item 78).
+16.58 (the CI deal), 14.00 and 14.59 mV (15.1 mV pooled, budget 17; items
+78 and 91).
 
 The model (`model/`, numpy) is Zt(s) = Z0 (s/wl)/(1 + s/wl) / ((1 +
 s/w_in)(1 + s/w_d)(1 + s/w_sf)), fitted at each corner to its own runs of
 `core_ac`'s and `buffer_ac`'s circuits and to the corner's `.noise`. It
-agrees with a fresh whole-circuit ac run within 0.031 dB at 10 MHz, and its
-f_hi is 0.2 to 1.5 % below the transistors'. It cannot show large-signal
+agrees with a fresh whole-circuit ac run within 0.018 dB at 10 MHz, and its
+f_hi is 0.9 to 1.3 % below the transistors'. It cannot show large-signal
 effects such as the slow rectification at RB's terminals; `make long-run`
 runs the whole PRBS15 period on the transistors for that (design notes,
 item 69; datasheet, "What the model shows").
@@ -204,19 +204,16 @@ flow` (trim_reg's Icarus benches and its OpenROAD flow), `make flow-plot`
 generated into `doc/datasheet_table.rst`).
 
 `.ci/run` installs what is missing and runs `make test`; its last line is
-its wall time: 388 s on a clean clone (`git clone`, with `../shared`
+its wall time: 360 s on a clean clone (`git clone`, with `../shared`
 beside it) with an empty HOME on this 8-core machine, nothing else running
-(2026-12-23, commit 3d7163b; rx_frontend's spec check took 143 s of it and
-its five faults 86 s). Every bench simulates the macro's merged extraction
-(106 MOSFET instances; Magic's own has 1027, one a finger, and the whole CI
-took 945 to 2133 s on it). Every configuration ended SIGNOFF PASS but
-rx_frontend, which ended SIGNOFF OPEN on the `headroom_m1` row of
-`signoff/pending` alone; the lock check passed. The commits after 3d7163b
-change documents (this README, the datasheet's generated table from that run,
-the closing design notes), comments (supply_filter's text note, a comment in
-the models configuration) and filter_ac's stand-in tests, which now reuse the
-bench tests' helper (pytest passes); CI was not rerun after them. `make eye` on a fresh clone with an empty
-HOME: 1 min 18 s (commit after 3d7163b, the same netlists).
+(2026-12-23, commit 084ddd4; rx_frontend's spec check took 134 s of it and
+its five faults 72 s). Every bench simulates the macro's merged extraction
+(109 MOSFET instances; Magic's own has 1039, one a finger). Every
+configuration ended SIGNOFF PASS, `signoff/pending` is empty, and the lock
+check passed. The commits after 084ddd4 change documents only (this README,
+the datasheet and its table generated from that run, the design notes); CI
+was not rerun after them. `make eye` on a fresh clone with an empty HOME:
+exit 0 in 75 s (the same commit).
 
 The project needs `signoff`, the sign-off tool of this workplace (with
 ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and

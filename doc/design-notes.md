@@ -789,6 +789,31 @@ dark only. Plot: doc/offset_trim.png.
     capacitance on a net less its leaves'): in 3.22 fF, dp 8.52 fF, dn 9.06
     fF (6 % apart).
 
+90. **The whole PRBS15 period after the redraw** (`make long-run`, merged
+    extraction, 2026-12-23, 1112 s): 43.23 mV at tt and 53.04 mV at ss_hot
+    against the model's 43.80 and 53.99 mV (-1.3 and -1.8 %; item 81 read
+    -0.6 and -1.2 % on the previous circuit). The eye is 9 % lower with Rs
+    at 215 ohm (item 83); what the model leaves out stays under 2 %.
+
+91. **The offset spread after the redraw** (merged extraction, `offset`,
+    30 samples at ss_cold): the sign-off deal (seed 1, `.ci/run`,
+    2026-12-23) reads 16.58 mV at ss_cold and 15.36 mV at ss_hot, against
+    10.65 and 9.67 mV before. The same seed on the schematics read 16.54 mV
+    before the change and 16.70 mV after it (ss_cold), so the spread itself
+    barely moved and the merged netlist's draw is a new deal. Seeds 2 and 3 at ss_cold
+    (`signoff sim ... offset --seed N`, outside CI) read 14.00 and 14.59 mV;
+    the three deals pool to 15.1 mV (budget 17, each under 20). The trim's
+    own deal reads 14.5 and 13.3 mV (`make trim-plots`). The systematic dark
+    offset moved too: +5.0 mV at tt, +5.0 (ss_cold), -5.9 (ss_hot), +17.9
+    (ff_cold) and +1.7 mV (ff_hot) (dark, code 0), against -1 to +10 mV
+    before; the trim range (144 mV) still covers it with the random part.
+
+92. **CI and the main job after the redraw**: `.ci/run` on a clean clone
+    (commit 084ddd4, `../shared` beside it, an empty HOME, nothing else
+    running, 2026-12-23) passed in 360 s, every configuration SIGNOFF PASS,
+    `signoff/pending` empty, 5 of 5 faults caught, the lock check passed;
+    `make eye` on another fresh clone with an empty HOME: exit 0 in 75 s.
+
 ### Floor plans of the drawn cells
 Each layout script opens with its title only; its floor plan, in short:
 
