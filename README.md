@@ -210,9 +210,10 @@ beside it) with an empty HOME on this 8-core machine, nothing else running
 its five faults 72 s). Every bench simulates the macro's merged extraction
 (109 MOSFET instances; Magic's own has 1039, one a finger). Every
 configuration ended SIGNOFF PASS, `signoff/pending` is empty, and the lock
-check passed. The commits after 084ddd4 change documents only (this README,
-the datasheet and its table generated from that run, the design notes); CI
-was not rerun after them. `make eye` on a fresh clone with an empty HOME:
+check passed. The commits after 084ddd4 change documents and comments only
+(this README, the datasheet and its table generated from that run, the
+design notes, M1's text note in the core's schematic, whose netlist is
+unchanged, and the Rs fault's opening lines); CI was not rerun after them. `make eye` on a fresh clone with an empty HOME:
 exit 0 in 75 s (the same commit).
 
 The project needs `signoff`, the sign-off tool of this workplace (with
