@@ -84,22 +84,30 @@ set x10_end [lindex $row10 2]
 set X_IN   [expr {$x10_end + 0.7}]
 extend $row10 in $X_IN
 
+# a cascode beside its mirror: one row on its source net src, whose bar
+# continues the mirror's drain bar from xfrom at the row's middle height, its
+# drain bar under it, and its gates taken down a riser 0.5 um past its right
+# end (the gate net's port); returns {row right-end gate-riser-x}
+proc cascode {cell model name nf w l drain gate src x xfrom} {
+    set wf [expr {double($w) / $nf}]
+    set row [mos_row $cell $model [plain_pattern $name $nf $drain $gate] $l $wf $src $x 0 \
+        [list $drain -1.45 $src 0] [list $gate] [list $gate] [list $src [list $xfrom $xfrom]]]
+    set xend [lindex $row 2]
+    set xg [expr {$xend + 0.5}]
+    set yg [expr {$wf / 2.0 + 0.825}]
+    riser $xg [expr {-$yg - 0.3}] [expr {$yg + 0.3}] [expr {-$yg}] $yg
+    rect m2 [expr {$xend - 0.3}] [expr {$yg - 0.2}] $xg [expr {$yg + 0.2}]
+    rect m2 [expr {$xend - 0.3}] [expr {-$yg - 0.2}] $xg [expr {-$yg + 0.2}]
+    return [list $row $xend $xg]
+}
+
 # Mc1 beside M1, past the in riser: its source bar xm1 continues the M1 drain
 # bar at the same height (passing under the in riser), its drain bar dp under
 # it; its gates on a line of their own, vcas1, taken by the vcas1 riser and
 # port at its right end (Mc2 keeps vcas: no track joins the two any more)
 set xc1 [expr {$X_IN + 1.3}]
-set pc1 [plain_pattern Mc1 $MC1_NF dp vcas1]
-set wfc1 [expr {double($MC1_W) / $MC1_NF}]
-set rowc1 [mos_row mc1 nfet_01v8_lvt $pc1 $MC1_L $wfc1 xm1 $xc1 0 \
-    {dp -1.45 xm1 0} {vcas1} {vcas1} [list xm1 [list $x10_end $x10_end]]]
-set xc1_end [lindex $rowc1 2]
+lassign [cascode mc1 nfet_01v8_lvt Mc1 $MC1_NF $MC1_W $MC1_L dp vcas1 xm1 $xc1 $x10_end] rowc1 xc1_end X_VC1
 set X_DP [expr {$xc1 + 0.5}]      ;# the dp riser, up to Mc1's drain bar at its left end
-set X_VC1 [expr {$xc1_end + 0.5}]
-set ygt1 [expr {$wfc1 / 2.0 + 0.825}]
-riser $X_VC1 [expr {-$ygt1 - 0.3}] [expr {$ygt1 + 0.3}] [expr {-$ygt1}] $ygt1
-rect m2 [expr {$xc1_end - 0.3}] [expr {$ygt1 - 0.2}] $X_VC1 [expr {$ygt1 + 0.2}]
-rect m2 [expr {$xc1_end - 0.3}] [expr {-$ygt1 - 0.2}] $X_VC1 [expr {-$ygt1 + 0.2}]
 
 # the macro lands each south-edge pin's metal-4 feed on its riser: vcas1 and
 # irb2 1 um apart
@@ -130,17 +138,8 @@ set x23_end [lindex $row23 2]
 # Mc2 beside M2: its source bar x continues the M2 drain bar at the same height
 set X_VSS2 [expr {$x23_end + 0.5}]
 set xc2 [expr {$x23_end + 1.6}]
-set pc2 [plain_pattern Mc2 $MC2_NF dn vcas]
-set wfc2 [expr {double($MC2_W) / $MC2_NF}]
-set rowc2 [mos_row mc2 nfet_01v8 $pc2 $MC2_L $wfc2 x $xc2 0 \
-    {dn -1.45 x 0} {vcas} {vcas} [list x [list $x23_end $x23_end]]]
-set xc2_end [lindex $rowc2 2]
+lassign [cascode mc2 nfet_01v8 Mc2 $MC2_NF $MC2_W $MC2_L dn vcas x $xc2 $x23_end] rowc2 xc2_end X_VCAS
 set X_DN [expr {$xc2 + 0.5}]
-set X_VCAS [expr {$xc2_end + 0.5}]
-set ygt [expr {$wfc2 / 2.0 + 0.825}]
-riser $X_VCAS [expr {-$ygt - 0.3}] [expr {$ygt + 0.3}] [expr {-$ygt}] $ygt
-rect m2 [expr {$xc2_end - 0.3}] [expr {$ygt - 0.2}] $X_VCAS [expr {$ygt + 0.2}]
-rect m2 [expr {$xc2_end - 0.3}] [expr {-$ygt - 0.2}] $X_VCAS [expr {-$ygt + 0.2}]
 
 # ---- capacitors: Cc2 (left) and Cc1 (right), side by side above the row ----
 # Generator geometry (cell origin at the plate centre, here turned by 180
