@@ -109,10 +109,8 @@ plots: eye
 # ---- the datasheet's supply-rejection curves at three corners ----
 PSRR_RUNS := build/signoff/rx_frontend.sim.psrr/spec/psrr
 .PHONY: psrr-plot
-# (signoff sim exits 1 while the psrr rows stand unmet in signoff/pending;
-# the plot needs only the curves, and fails if any is missing)
 psrr-plot: setup netlists layout merged
-	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/rx_frontend.toml psrr --corner tt,ss_cold,ff_hot --samples 0 -j 3
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/rx_frontend.toml psrr --corner tt,ss_cold,ff_hot --samples 0 -j 3
 	$(PY) tools/plot_psrr.py --out doc/psrr.png \
 	  "tt=$(PSRR_RUNS)/tt/psrr.txt" "ss_cold=$(PSRR_RUNS)/ss_cold/psrr.txt" "ff_hot=$(PSRR_RUNS)/ff_hot/psrr.txt"
 

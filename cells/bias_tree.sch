@@ -1073,7 +1073,7 @@ C {devices/lab_pin.sym} 640 970 0 1 {name=l_MPv_d sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 1000 0 0 {name=l_MPv_g sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 640 1030 0 1 {name=l_MPv_s sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 640 1000 0 1 {name=l_MPv_b sig_type=std_logic lab=vdd}
-T {MPv 16/0.5 nf=4: 10 uA (half of MPr) into the vcas stack; a current, not a resistor from the supply, so vcas does not follow vdd (Mc1 holds M1's Vds, which a vdd-following vcas matched before); it needs about 0.15 V of Vsd at ss_cold} 710 980 0 0 0.15 0.15 {}
+T {MPv 16/0.5 nf=4: 10 uA (half of MPr) into the vcas stack; a current, not a resistor from the supply, so vcas, Mc2's gate line, does not follow vdd; it needs about 0.15 V of Vsd at ss_cold} 710 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 1200 0 0 {name=MPv1
 L=0.5
 W=16

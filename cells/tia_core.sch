@@ -65,7 +65,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -510 0 1 {name=l9 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 300 -450 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {Rs 2/8.6 (about 215 ohm): carries I1 + I0 (0.97 mA dark): V(in) 0.20 V dark, 0.26 V at 300 uA (tt, schematic); lowered from 285 ohm so that M1 and its cascode Mc1 both keep their Vds at ss_hot, 300 uA and full-scale code (headroom_m1, headroom_mc1); 1/Rs is 4.7 mS of the input conductance (Zt 0.7 dB lower and f_hi 12 pct higher than at 285 ohm); W 2 carries 1.3 mA} 390 -500 0 0 0.15 0.15 {}
+T {Rs 2/8.6 (about 215 ohm): carries I1 + I0 (0.97 mA dark): V(in) 0.20 V dark, 0.26 V at 300 uA (tt, schematic); lowered from 285 ohm so that M1 and its cascode Mc1 both keep their Vds at ss_hot, 300 uA and full-scale code (headroom_m1, headroom_mc1); 1/Rs is 4.7 mS of the input conductance (Zt 0.7 dB lower and f_hi 12 pct higher than at 285 ohm, schematic); W 2 carries 1.3 mA} 390 -500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 -340 0 0 {name=RD1
 W=4
 L=63.9

@@ -142,7 +142,8 @@ fF at `in` (budget 20), 8.5 fF at `dp` and 9.1 fF at `dn` (budget 30 each,
 cascode Mc1 holds 0.3 V at every corner (0.325 V worst, ss_cold) now that
 Mc1 has a gate line of its own, vcas1, which is ib1 plus 10 uA through a 20
 kohm poly resistor, and Rs is 215 ohm, for which Zt gave 0.7 dB and f_hi
-gained 12 % (design notes, items 83 to 89). The supply rejection
+gained 9.5 % on the merged extraction (CI's run against the one before;
+design notes, items 83 to 89). The supply rejection
 meets its budget after a third attempt (design notes, items 73 and 74), and
 the offset spread now has its margin: three 30-sample deals at ss_cold read
 16.58 (the CI deal), 14.00 and 14.59 mV (15.1 mV pooled, budget 17; items
