@@ -211,11 +211,17 @@ beside it) with an empty HOME on this 8-core machine, nothing else running
 its five faults 72 s). Every bench simulates the macro's merged extraction
 (109 MOSFET instances; Magic's own has 1039, one a finger). Every
 configuration ended SIGNOFF PASS, `signoff/pending` is empty, and the lock
-check passed. The commits after 084ddd4 change documents and comments only
+check passed. The commits after 084ddd4 change documents and comments
 (this README, the datasheet and its table generated from that run, the
-design notes, M1's text note in the core's schematic, whose netlist is
-unchanged, and the Rs fault's opening lines); CI was not rerun after them. `make eye` on a fresh clone with an empty HOME:
-exit 0 in 75 s (the same commit).
+design notes, text notes in the schematics, whose netlists are unchanged,
+and the Rs fault's opening lines), draw the core's two cascodes with one
+procedure (the GDS of the core, bias_tree and the macro XOR-identical to
+before, KLayout) and
+let `make psrr-plot` stop on a failed run. `.ci/run` on a clean clone of
+eeb84b1 (in /tmp, without `../shared` beside it, so the lock check read N/A)
+with an empty HOME then passed in 402 s, every configuration SIGNOFF PASS,
+5 of 5 faults caught. `make eye` on a fresh clone with an empty HOME:
+exit 0 in 75 s (at 084ddd4 and again at eeb84b1).
 
 The project needs `signoff`, the sign-off tool of this workplace (with
 ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and
