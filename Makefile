@@ -19,7 +19,7 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS      := tia_core bias_tree out_buffer trim_dac supply_filter
+CELLS      := tia_core bias_tree out_buffer trim_dac supply_filter limiting_amp
 NETLISTS   := $(CELLS:%=build/%.spice)
 XHOME      := $(CURDIR)/build/xschem_home
 
