@@ -81,7 +81,14 @@ class Session:
     def op_value(self, expr, name="trim_val"):
         """A fresh operating point, then the value of `expr` in it. Old plots
         are destroyed first, so a failed op can't leave a stale value."""
-        answer = self.send(f"destroy all\nop\nlet {name} = {expr}\nprint {name}")
+        value = self.value("op", expr, name)
+        self.count += 1
+        return value
+
+    def value(self, analysis, expr, name="trim_val"):
+        """Run `analysis` (one or more command lines) on a fresh set of plots,
+        then return the value of `expr`, a real scalar, in the plot it leaves."""
+        answer = self.send(f"destroy all\n{analysis}\nlet {name} = {expr}\nprint {name}")
         # demand one finite number
         found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", answer, re.M)
         if len(found) != 1:
@@ -91,7 +98,6 @@ class Session:
         value = float(found[0])
         if not math.isfinite(value):
             raise NgspiceError(f"reading of {name} is not finite: {found[0]!r}")
-        self.count += 1
         return value
 
     def close(self):
