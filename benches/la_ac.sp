@@ -1,6 +1,6 @@
-* la_ac: small-signal gain of the limiting amplifier, inp/inn to la_outp/la_outn,
-* behind the front end's two output followers (benchlib/la_source.spice)
+* la_ac: small-signal gain of the limiting amplifier, inp/inn to la_outp/la_outn
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* The LA is behind the front end's two output followers (benchlib/la_source.spice).
 .param vdd=1.8 vd=0 tpd=0 tpdt=1 tcal=1
 .include $ROOT/benchlib/la_source.spice
 .control

@@ -1,10 +1,10 @@
 * la_noise: input-referred noise of the limiting amplifier alone, 10 kHz to 1 GHz
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 * The followers of benchlib/la_source.spice set the input common mode; the
 * LA's inputs are then driven from ideal sources at that level (Vcp, Ecn), so
 * that the followers' own noise (the front end's, counted in its noise row)
 * stays out. cal high: the DCOC's correction off (with it on, the noise below
 * the lane's low corner, 4 to 34 kHz, would be referred through a falling gain).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vd=0 tpd=0 tpdt=1 tcal=1 vcm_la=0.6
 .include $ROOT/benchlib/la_source.spice
 * the LA under test, driven differentially about vcm_la

@@ -1,8 +1,8 @@
-* lane_zt: the front end's transimpedance at 10 MHz with the limiting amplifier
-* as its load (the lane, benchlib/lane.spice) against the same front end loaded
+* lane_zt: the front end's transimpedance at 10 MHz with the limiting amplifier as its load
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* The front end with the LA as its load (the lane, benchlib/lane.spice) against the same front end loaded
 * by la_input, the load that its rows were signed off into (a second copy in
 * this deck, as in benchlib/frontend.spice), at 30 uA average and trim code 0
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 iavg=30u
 .param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0
 .param tpd=0 tpdt=1 tcal=0
