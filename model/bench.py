@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import runner, zt
+from model import la, runner, zt
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 800e-12            # 1.25 Gb/s
@@ -38,6 +38,13 @@ def fit_model(core, buf):
     f3 = zt.f_upper_3db(f_c, h_c)
     gain, f_sf = zt.follower_pole(f_b, h_b, f3)
     return zt.ZtModel(z0=z_c * gain, f_l=f_l, f_in=f_in, f_d=f_d, f_sf=f_sf), gain
+
+
+def fit_la(ac, dc):
+    """LaModel from la_ac's (f, h) and la_dc's (v_in, v_out); see model/la.py."""
+    a0, p1, p2 = la.fit_gain_poles(*ac)
+    v_lo, v_hi = la.limiter_rails(*dc)
+    return la.LaModel(a0=a0, p1=p1, p2=p2, v_lo=v_lo, v_hi=v_hi)
 
 
 def prbs_eye(model, bits, iavg=IAVG, re=zt.EXTINCTION, ui=UI, spu=SAMPLES_PER_UI):
@@ -87,6 +94,20 @@ def write_curves(out, model, ftr, htr, f_n, s_n, bits, t, v, tau, opening):
                       f"bit centres at t = {UI / 2 * 1e12:.0f} and {1.5 * UI * 1e12:.0f} ps)")
 
 
+def write_la_curves(out, la_model, f_tr, h_tr, v_in, v_out, f_e, e):
+    """The LA's curves beside the model's: gain, DC transfer, noise density."""
+    f = f_tr[(f_tr >= la.F_LA / 100) & (f_tr <= 10e9)]
+    np.savetxt(out / "la_curves.txt",
+               np.column_stack([f, 20 * np.log10(np.abs(la_model(f))),
+                                np.interp(np.log10(f), np.log10(f_tr), 20 * np.log10(np.abs(h_tr)))]),
+               fmt="%.6e", header="f_hz la_model_db la_transistors_db (model bench, cal high)")
+    np.savetxt(out / "la_dc.txt", np.column_stack([v_in * 1e3, v_out * 1e3, la_model.limit(
+        la_model.a0 * v_in) * 1e3]), fmt="%.6g",
+               header="v_in_mv v_out_transistors_mv v_out_model_mv (la_ac's circuit, cal high)")
+    np.savetxt(out / "la_noise_density.txt", np.column_stack([f_e, e * 1e9]), fmt="%.6e",
+               header="f_hz la_input_referred_nv_per_rthz (.noise, la_noise's circuit, cal high)")
+
+
 def main(argv=None):
     """Print the figures as "name = number"; 1, with no figure, on a failure."""
     try:
@@ -99,6 +120,10 @@ def main(argv=None):
         buf = runner.buffer_ac(corner)
         ftr, htr = runner.frontend_ac(corner)
         f_n, s_n = runner.frontend_noise(corner)
+        la_ac = runner.la_ac(corner)
+        la_dc = runner.la_dc(corner)
+        f_e, e_la = runner.la_noise(corner)
+        la_tr_db = runner.la_gain_db(corner)
 
         # fit the model and compare it with the whole circuit
         model, gain = fit_model(core, buf)
@@ -109,6 +134,14 @@ def main(argv=None):
         f_hi_tr = zt.f_upper_3db(ftr, htr)
         in_rms = zt.input_noise_rms(f_n, s_n, model)
 
+        # fit the LA and compare its gain with a fresh run; its noise at its input
+        la_model = fit_la(la_ac, la_dc)
+        la_db = la.gain_db(la_model)
+        f_la_hi = zt.f_upper_3db(f_dense, la_model(f_dense), la.F_LA)
+        f_la_hi_tr = zt.f_upper_3db(*la_ac, la.F_LA)
+        la_rms_db = la.fit_residual_db(la_model, *la_ac)
+        vn_la = la.noise_rms(f_e, e_la)
+        lane_rms = la.lane_noise_rms(in_rms, vn_la, abs(model(zt.F_REF)))
 
         # run the PRBS15 eye, and again with f_l at 1 mHz for the wander
         i_pp = 2 * IAVG * (zt.EXTINCTION - 1) / (zt.EXTINCTION + 1)     # 50 uA
@@ -117,7 +150,9 @@ def main(argv=None):
         # raise the noise's sensitivity by the eye's ISI penalty
         penalty = zt.isi_penalty_db(model.z0, i_pp, opening)
         sens = zt.sensitivity_dbm(in_rms, penalty)
+        lane_sens = zt.sensitivity_dbm(lane_rms, penalty)
         write_curves(Path(corner.workdir), model, ftr, htr, f_n, s_n, bits, t, v, tau, opening)
+        write_la_curves(Path(corner.workdir), la_model, *la_ac, *la_dc, f_e, e_la)
     except (runner.RunError, zt.FitError, eye.EyeError, ValueError) as e:
         print(f"model: {e}", file=sys.stderr)
         return 1
@@ -144,6 +179,21 @@ def main(argv=None):
         ("eye_delay_ps", tau * 1e12),
         # measure how much the fitted high-pass closes the eye
         ("wander_mv", (flat - opening) * 1e3),
+        # the lane: the LA's noise added at its input; the LA's fit and its check
+        ("lane_in_rms_ua", lane_rms * 1e6),
+        ("lane_sens_dbm", lane_sens),
+        ("la_gain_err_db", la.gain_error_db(la_db, la_tr_db)),
+        ("la_gain_db", la_db),
+        ("la_gain_tr_db", la_tr_db),
+        ("la_a0_db", 20 * math.log10(la_model.a0)),
+        ("la_p1_ghz", abs(la_model.p1) / 1e9),
+        ("la_p2_ghz", abs(la_model.p2) / 1e9),
+        ("la_q", zt.pole_q(la_model.p1, la_model.p2)),
+        ("la_f_hi_ghz", f_la_hi / 1e9),
+        ("la_f_hi_tr_ghz", f_la_hi_tr / 1e9),
+        ("la_fit_rms_db", la_rms_db),
+        ("la_noise_mvrms", vn_la * 1e3),
+        ("la_swing_mv", la_model.swing * 1e3),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")

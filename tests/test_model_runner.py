@@ -143,6 +143,27 @@ elif "save outp outn" in text:
 elif "noise v(outp,outn)" in text:
     f = np.logspace(4, 9, 201)
     np.savetxt("in_psd.txt", np.column_stack([f, np.full(len(f), 10e-12)]))
+# the LA: 240 V/V with poles at 2 and 5 GHz; rails +-0.2 V; 20 nV/rtHz at its input
+la = lambda f: 240.0 / ((1 + 1j * f / 2e9) * (1 + 1j * f / 5e9))
+if mode == "optran" and "limiting_amp" in text:
+    print("Transient op started")
+if mode == "la_garbled" and "limiting_amp" in text:
+    for name in ("la.txt", "la_gain.txt", "la_dc.txt", "la_psd.txt"):
+        open(name, "w").write("1.0 zz\n")
+elif "wrdata la.txt" in text:
+    f = 10 ** (6 + np.arange(174) / 40)
+    ac(f, "la.txt", la(f))
+elif "la_gain.txt" in text:
+    open("la_gain.txt", "w").write(f"{20 * np.log10(abs(la(1e8))):.6g}\n")
+elif "la_dc.txt" in text:
+    import re
+    with open("la_dc.txt", "w") as fh:
+        for x in re.findall(r'echo "(\S+) \$&vi \$&vo" >> la_dc.txt', text):
+            vi = 0.88 * float(x)
+            fh.write(f"{x} {vi:.6g} {0.2 * np.tanh(240 * vi / 0.2):.6g}\n")
+elif "noise v(lo2p,lo2n)" in text:
+    f = np.logspace(4, 9, 201)
+    np.savetxt("la_psd.txt", np.column_stack([f, np.full(len(f), 20e-9)]))
 if mode != "nodone":
     print("model_run_done")
 '''
@@ -157,7 +178,7 @@ def fake_corner(tmp_path, monkeypatch):
     exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
     (tmp_path / "header.spice").write_text("* corner\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "cells.spice").write_text("* cells\n.subckt limiting_amp inp inn outp outn dout iref pd cal vdd vss\n.ends\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
