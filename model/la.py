@@ -84,7 +84,7 @@ def fit_gain_poles(f, h, f_ref=F_LA, f_from=None):
     q = 10 ** cq
     # the poles are the roots of D = 1 + (j f)/(Q f0) + (j f)^2/f0^2
     roots = np.roots([1 / f0 ** 2, 1 / (q * f0), 1.0])
-    p = sorted((-complex(r) for r in roots), key=abs)
+    p = sorted((-complex(z) for z in roots), key=abs)
     p = [x if abs(x.imag) > 1e-9 * abs(x) else x.real for x in p]
     return 10 ** (a_db / 20), p[0], p[1]
 
