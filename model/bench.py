@@ -108,8 +108,18 @@ def write_la_curves(out, la_model, f_tr, h_tr, v_in, v_out, f_e, e):
                header="f_hz la_input_referred_nv_per_rthz (.noise, la_noise's circuit, cal high)")
 
 
-def main(argv=None):
-    """Print the figures as "name = number"; 1, with no figure, on a failure."""
+def main(argv=()):
+    """Print the figures as "name = number"; 1, with no figure, on a failure.
+
+    With `--lane` (the command bench `lane_model`) the LA's runs are added and
+    only the lane's figures are printed: the bench `model` keeps the front
+    end's rows on the drawn cells alone, while the LA is simulated from its
+    schematic until it is drawn."""
+    argv = list(argv)
+    if argv not in ([], ["--lane"]):
+        print(f"model: unknown arguments {' '.join(argv)} (none, or --lane)", file=sys.stderr)
+        return 1
+    lane = argv == ["--lane"]
     try:
         # run the four blocks on the transistors
         corner = runner.Corner.from_env()
@@ -120,10 +130,11 @@ def main(argv=None):
         buf = runner.buffer_ac(corner)
         ftr, htr = runner.frontend_ac(corner)
         f_n, s_n = runner.frontend_noise(corner)
-        la_ac = runner.la_ac(corner)
-        la_dc = runner.la_dc(corner)
-        f_e, e_la = runner.la_noise(corner)
-        la_tr_db = runner.la_gain_db(corner)
+        if lane:
+            la_ac = runner.la_ac(corner)
+            la_dc = runner.la_dc(corner)
+            f_e, e_la = runner.la_noise(corner)
+            la_tr_db = runner.la_gain_db(corner)
 
         # fit the model and compare it with the whole circuit
         model, gain = fit_model(core, buf)
@@ -135,13 +146,14 @@ def main(argv=None):
         in_rms = zt.input_noise_rms(f_n, s_n, model)
 
         # fit the LA and compare its gain with a fresh run; its noise at its input
-        la_model = fit_la(la_ac, la_dc)
-        la_db = la.gain_db(la_model)
-        f_la_hi = zt.f_upper_3db(f_dense, la_model(f_dense), la.F_LA)
-        f_la_hi_tr = zt.f_upper_3db(*la_ac, la.F_LA)
-        la_rms_db = la.fit_residual_db(la_model, *la_ac)
-        vn_la = la.noise_rms(f_e, e_la)
-        lane_rms = la.lane_noise_rms(in_rms, vn_la, abs(model(zt.F_REF)))
+        if lane:
+            la_model = fit_la(la_ac, la_dc)
+            la_db = la.gain_db(la_model)
+            f_la_hi = zt.f_upper_3db(f_dense, la_model(f_dense), la.F_LA)
+            f_la_hi_tr = zt.f_upper_3db(*la_ac, la.F_LA)
+            la_rms_db = la.fit_residual_db(la_model, *la_ac)
+            vn_la = la.noise_rms(f_e, e_la)
+            lane_rms = la.lane_noise_rms(in_rms, vn_la, abs(model(zt.F_REF)))
 
         # run the PRBS15 eye, and again with f_l at 1 mHz for the wander
         i_pp = 2 * IAVG * (zt.EXTINCTION - 1) / (zt.EXTINCTION + 1)     # 50 uA
@@ -150,9 +162,10 @@ def main(argv=None):
         # raise the noise's sensitivity by the eye's ISI penalty
         penalty = zt.isi_penalty_db(model.z0, i_pp, opening)
         sens = zt.sensitivity_dbm(in_rms, penalty)
-        lane_sens = zt.sensitivity_dbm(lane_rms, penalty)
         write_curves(Path(corner.workdir), model, ftr, htr, f_n, s_n, bits, t, v, tau, opening)
-        write_la_curves(Path(corner.workdir), la_model, *la_ac, *la_dc, f_e, e_la)
+        if lane:
+            lane_sens = zt.sensitivity_dbm(lane_rms, penalty)
+            write_la_curves(Path(corner.workdir), la_model, *la_ac, *la_dc, f_e, e_la)
     except (runner.RunError, zt.FitError, eye.EyeError, ValueError) as e:
         print(f"model: {e}", file=sys.stderr)
         return 1
@@ -179,22 +192,29 @@ def main(argv=None):
         ("eye_delay_ps", tau * 1e12),
         # measure how much the fitted high-pass closes the eye
         ("wander_mv", (flat - opening) * 1e3),
-        # the lane: the LA's noise added at its input; the LA's fit and its check
-        ("lane_in_rms_ua", lane_rms * 1e6),
-        ("lane_sens_dbm", lane_sens),
-        ("la_gain_err_db", la.gain_error_db(la_db, la_tr_db)),
-        ("la_gain_db", la_db),
-        ("la_gain_tr_db", la_tr_db),
-        ("la_a0_db", 20 * math.log10(la_model.a0)),
-        ("la_p1_ghz", abs(la_model.p1) / 1e9),
-        ("la_p2_ghz", abs(la_model.p2) / 1e9),
-        ("la_q", zt.pole_q(la_model.p1, la_model.p2)),
-        ("la_f_hi_ghz", f_la_hi / 1e9),
-        ("la_f_hi_tr_ghz", f_la_hi_tr / 1e9),
-        ("la_fit_rms_db", la_rms_db),
-        ("la_noise_mvrms", vn_la * 1e3),
-        ("la_swing_mv", la_model.swing * 1e3),
     ]
+    if lane:
+        figures = [
+            # the front end's own, for the record
+            ("in_rms_ua", in_rms * 1e6),
+            ("sens_dbm", sens),
+            ("zt_model_db", zt_model_db),
+            # the lane: the LA's noise added at its input; the LA's fit and its check
+            ("lane_in_rms_ua", lane_rms * 1e6),
+            ("lane_sens_dbm", lane_sens),
+            ("la_gain_err_db", la.gain_error_db(la_db, la_tr_db)),
+            ("la_gain_db", la_db),
+            ("la_gain_tr_db", la_tr_db),
+            ("la_a0_db", 20 * math.log10(la_model.a0)),
+            ("la_p1_ghz", abs(la_model.p1) / 1e9),
+            ("la_p2_ghz", abs(la_model.p2) / 1e9),
+            ("la_q", zt.pole_q(la_model.p1, la_model.p2)),
+            ("la_f_hi_ghz", f_la_hi / 1e9),
+            ("la_f_hi_tr_ghz", f_la_hi_tr / 1e9),
+            ("la_fit_rms_db", la_rms_db),
+            ("la_noise_mvrms", vn_la * 1e3),
+            ("la_swing_mv", la_model.swing * 1e3),
+        ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

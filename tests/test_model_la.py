@@ -299,7 +299,7 @@ def test_subckt_names_follow_includes(tmp_path):
 # ---- the bench on a stand-in ngspice (tests/test_model_runner.py's) ----
 
 def test_bench_prints_the_las_figures(fake_corner, capsys):  # noqa: F811
-    assert bench.main() == 0
+    assert bench.main(["--lane"]) == 0
     fig = figures(capsys.readouterr().out)
     # the stand-in LA: 240 V/V, poles 2 and 5 GHz; |A(100 MHz)| = 240 / sqrt(1.0025 x 1.0004)
     # = 239.65, 47.592 dB; rails +-0.2 V; 20 nV/rtHz, so 20e-9 x sqrt(1e9 - 1e4) = 0.6325 mV
@@ -319,12 +319,27 @@ def test_bench_prints_the_las_figures(fake_corner, capsys):  # noqa: F811
         10 * math.log10(fig["lane_in_rms_ua"] / fig["in_rms_ua"]), abs=2e-4)
     for name in ("la_curves.txt", "la_dc.txt", "la_noise_density.txt"):
         assert (fake_corner / "run" / name).is_file()
+    assert (fake_corner / "run" / "la_ac").is_dir()
+
+
+def test_bench_without_lane_runs_no_la(fake_corner, capsys):  # noqa: F811
+    # the bench `model`: the front end's figures alone, and no LA run at all
+    assert bench.main([]) == 0
+    fig = figures(capsys.readouterr().out)
+    assert "zt_err_db" in fig and "sens_dbm" in fig
+    assert not any(k.startswith(("la_", "lane_")) for k in fig)
+    assert not (fake_corner / "run" / "la_ac").exists()
+
+
+def test_bench_refuses_unknown_arguments(capsys):
+    assert bench.main(["--nokit"]) == 1
+    assert "--nokit" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("mode", ["la_garbled", "optran"])
 def test_bench_fails_on_a_bad_la_run(fake_corner, capsys, monkeypatch, mode):  # noqa: F811
     monkeypatch.setenv("FAKE_MODE", mode)
-    assert bench.main() == 1
+    assert bench.main(["--lane"]) == 1
     out = capsys.readouterr()
     assert " = " not in out.out
     assert "model:" in out.err
@@ -332,7 +347,7 @@ def test_bench_fails_on_a_bad_la_run(fake_corner, capsys, monkeypatch, mode):  #
 
 def test_bench_fails_without_the_la_in_the_netlist(fake_corner, capsys):  # noqa: F811
     (fake_corner / "cells.spice").write_text("* cells\n")
-    assert bench.main() == 1
+    assert bench.main(["--lane"]) == 1
     out = capsys.readouterr()
     assert " = " not in out.out and "limiting_amp" in out.err
 
