@@ -7,6 +7,7 @@
 #   make layout-plot  the pictures of the core and of the macro, doc/*_layout.png
 #   make test       what CI runs: unit tests, then signoff on each configuration
 #   make crossings  the block benches once at the crossings, outside CI and make test
+#   make lane-crossings  the LA's la_ac at the crossings of its two supplies (outside CI)
 #   make trim-plots the trim over 30 mismatch samples at ss_cold and ss_hot, and its
 #                   datasheet plot doc/offset_trim.png, outside CI and make test
 #   make nf-mismatch  how the kit's mismatch scales with fingers (outside CI)
@@ -157,6 +158,21 @@ crossings: setup netlists layout merged
 	echo "---- build/crossings/values.csv"; cat build/crossings/values.csv; \
 	echo "crossings: $$(( $$(date +%s) - start )) s, signoff sim exit status $$rc"; \
 	exit $$rc
+
+# ---- the LA's shortest bench (la_ac) at the crossings of its two supplies:
+# vdd 1.62 V with vdd_la 1.98 V at both slow corners, vdd 1.98 V with vdd_la
+# 1.62 V at both fast corners (la_source's dvla), and both at 1.62 V at ff, 100 C
+# (the crossings configuration's corner ff_hot_1v62); once, outside CI ----
+.PHONY: lane-crossings
+lane-crossings: setup netlists layout merged
+	@mkdir -p build/lane_crossings; start=$$(date +%s); rc=0; \
+	for run in "ss_cold,ss_hot dvla=0.36" "ff_cold,ff_hot dvla=-0.36" "ff_hot_1v62 dvla=0"; do \
+	  set -- $$run; \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CROSS_CFG) la_ac --corner $$1 --at $$2 \
+	    --samples 0 -j 2 --out build/lane_crossings/$$1 2>&1 | tee -a build/lane_crossings/sim.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || rc=1; \
+	done; \
+	echo "lane-crossings: $$(( $$(date +%s) - start )) s, exit status $$rc"; exit $$rc
 
 # ---- the long transistor run: the whole PRBS15 period at 37.5 uA average on
 # the transistors at tt and ss_hot (benches/eye_long.sp), and the model's

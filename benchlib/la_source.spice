@@ -7,6 +7,7 @@
 * dout) and its 20 uA reference on a supply of its own.
 * Parameters:
 *   vdd        both supplies, vdd (bias and followers) and vdd_la (LA)
+*   dvla       vdd_la less vdd (0; the crossings of the two supplies, outside CI)
 *   vd         DC difference between the followers' inputs, V (vdp - vdn)
 *   tpd, tpdt  the LA's pd starts at tpd (0 or 1) and falls at tpdt (1 ns edge)
 *   tcal       cal, 0 or 1
@@ -17,7 +18,8 @@
 * the kit's standard cells as transistors, for the flip-flop
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 Vdd vdd 0 {vdd}
-Vla vdd_la 0 {vdd}
+.param dvla=0
+Vla vdd_la 0 {vdd + dvla}
 Vbr vdd_br 0 {vdd}
 Ibr vdd_br iref 20u
 Xbias iref ib1 ib2 irb1 irb2 vcas vcas1 vbn_buf vbn_dac 0 hold hold_b vdd 0 bias_tree
