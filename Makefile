@@ -8,6 +8,7 @@
 #   make test       what CI runs: unit tests, then signoff on each configuration
 #   make crossings  the block benches once at the crossings, outside CI and make test
 #   make lane-crossings  the LA's la_ac at the crossings of its two supplies (outside CI)
+#   make lane-eye-plot  the lane's eyes at tt, doc/lane_eye_tt.png (outside CI)
 #   make trim-plots the trim over 30 mismatch samples at ss_cold and ss_hot, and its
 #                   datasheet plot doc/offset_trim.png, outside CI and make test
 #   make nf-mismatch  how the kit's mismatch scales with fingers (outside CI)
@@ -95,6 +96,14 @@ eye: setup netlists layout merged
 	$(PY) tools/plot_eye.py --out doc/eye_tt.png \
 	  "30 uA=$(EYE_RUNS)/tt_iavg_30u/eye.txt" "37.5 uA=$(EYE_RUNS)/tt_iavg_37.5u/eye.txt" \
 	  "300 uA=$(EYE_RUNS)/tt_iavg_300u/eye.txt"
+
+# ---- the datasheet's lane eyes at tt: dout and la_out at 7.5, 37.5 and 300 uA ----
+LANE_EYE_RUN := build/signoff/rx_frontend.sim.lane_eye/spec/lane_eye/tt
+.PHONY: lane-eye-plot
+lane-eye-plot: setup netlists layout merged
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/rx_frontend.toml lane_eye --corner tt
+	$(PY) tools/plot_lane_eye.py --out doc/lane_eye_tt.png "7.5 uA=$(LANE_EYE_RUN)/lane_eye_7u5.txt" \
+	  "37.5 uA=$(LANE_EYE_RUN)/lane_eye_37u5.txt" "300 uA=$(LANE_EYE_RUN)/lane_eye_300u.txt"
 
 # ---- the datasheet's transimpedance curves at the corners ----
 AC_RUNS := build/signoff/rx_frontend.sim.ac/spec/ac
@@ -236,6 +245,8 @@ flow-plot: flow
 # outside CI and make test. DS_J workers for each run. A run whose rows are
 # missed still gives the table its figures (the misses are printed; they stand
 # in signoff/pending); a run that fails otherwise stops the target.
+comma := ,
+space := $(empty) $(empty)
 DS_BENCHES := ac noise eye dark core_ac buffer_ac bias_op dac_steps ref_step trim model logic flow
 DS_J       ?= 8
 .PHONY: datasheet-runs datasheet-table
@@ -252,4 +263,14 @@ datasheet-runs: setup netlists layout merged
 	  echo "$$b: $$(( $$(date +%s) - start )) s"; \
 	done
 datasheet-table:
-	$(PY) tools/ds_table.py --out doc/datasheet_table.rst build/datasheet/*/spec/values.csv
+	$(PY) tools/ds_table.py --out doc/datasheet_table.rst --benches $(subst $(space),$(comma),$(DS_BENCHES)) \
+	  $(foreach b,$(DS_BENCHES),build/datasheet/$(b)/spec/values.csv)
+
+# ---- the same for the lane (the LA from its schematic): doc/datasheet_lane_table.rst ----
+LANE_DS_BENCHES := la_ac la_noise dcoc_step lane_eye lane_pdown lane_power lane_wake lane_zt lane_trim lane_model
+.PHONY: datasheet-lane-runs datasheet-lane-table
+datasheet-lane-runs:
+	$(MAKE) datasheet-runs DS_BENCHES="$(LANE_DS_BENCHES)"
+datasheet-lane-table:
+	$(PY) tools/ds_table.py --out doc/datasheet_lane_table.rst --benches $(subst $(space),$(comma),$(LANE_DS_BENCHES)) \
+	  --runs "the runs of make datasheet-lane-runs" $(foreach b,$(LANE_DS_BENCHES),build/datasheet/$(b)/spec/values.csv)

@@ -23,15 +23,20 @@ save inp inn la_outp la_outn bp rdp xla.vc xla.vref
 * values pass from one analysis to the next as strings (set), since each
 * analysis opens a plot of its own
 
-* ---- (a) A0, cal high: DC sweeps of Vdp across the LA's linear range ----
+* ---- (a) A0, cal high: slow ramps of Vdp across the LA's linear range ----
+* Each ramp is Vdp's pulse, rising over 2 us from the operating point at its
+* start: quasi-static for an LA of over 1 GHz with the DCOC off, where a DC
+* sweep took a gmin-stepping homotopy at every point (0.5 s each, 183 points
+* at tt). sl is the largest slope of the output against Vdp, V/V.
 * coarse: where the output crosses zero, and its saturated swing; a medium
-* sweep about the crossing gives a slope that sizes the fine one
-dc Vdp -100m 100m 2m
+* ramp about the crossing gives a slope that sizes the fine one
+alter @vdp[pulse] = [ -100m 100m 0 2u 1n 1 2 ]
+tran 2n 2u
 let vin = v(inp) - v(inn)
 let vla = v(la_outp) - v(la_outn)
 let vdps = v(bp) - v(rdp)
 let vsat = vecmax(abs(vla))
-let sl = vecmax(abs(deriv(vla)))
+let sl = vecmax(abs(deriv(vla))) * 2u / 200m
 * the correction's nodes: a failed let keeps the 1e6 that marks them missing
 let vcchk = 1e6
 let vcchk = v(xla.vc)[0] - v(xla.vref)[0]
@@ -43,49 +48,50 @@ end
 let gf = (vin[length(vin) - 1] - vin[0]) / (vdps[length(vdps) - 1] - vdps[0])
 * a failed measure keeps the value it had: 1e6 marks one that found nothing
 let vdp0 = 1e6
-meas dc vdp0 find vdps when vla=0
+meas tran vdp0 find vdps when vla=0
 if abs(vdp0) > 1
-  echo "dcoc_step: the output does not cross zero in the cal-high sweep; no figure is printed"
+  echo "dcoc_step: the output does not cross zero in the cal-high ramp; no figure is printed"
   quit 1
 end
 if sl < 1
-  echo "dcoc_step: the LA's gain from Vdp is under 1 in the cal-high sweep; no figure is printed"
+  echo "dcoc_step: the LA's gain from Vdp is under 1 in the cal-high ramp; no figure is printed"
   quit 1
 end
-* medium: two coarse steps either side of the crossing, in 40 steps
+* medium: two coarse-sweep steps (2 mV) either side of the crossing
 let m1 = vdp0 - 4m
 let m2 = vdp0 + 4m
 set gfv = "$&gf"
 set vlinv = "$&vsat"
-dc Vdp $&m1 $&m2 0.2m
+alter @vdp[pulse] = [ $&m1 $&m2 0 2u 1n 1 2 ]
+tran 2n 2u
 let vla = v(la_outp) - v(la_outn)
 let vdps = v(bp) - v(rdp)
-let sl = vecmax(abs(deriv(vla)))
+let sl = vecmax(abs(deriv(vla))) * 2u / 8m
 let vdp1 = 1e6
-meas dc vdp1 find vdps when vla=0
+meas tran vdp1 find vdps when vla=0
 if abs(vdp1) > 1
-  echo "dcoc_step: the output does not cross zero in the medium sweep; no figure is printed"
+  echo "dcoc_step: the output does not cross zero in the medium ramp; no figure is printed"
   quit 1
 end
-* fine: 40 steps across three times the input that gives 20 mV at the
-* output; A0 from the inputs at which the output is +20 mV and -20 mV
+* fine: across three times the input that gives 20 mV at the output; A0
+* from the inputs at which the output is +20 mV and -20 mV
 let w = 60m / sl
 let f1 = vdp1 - w
 let f2 = vdp1 + w
-let fs = w / 20
-dc Vdp $&f1 $&f2 $&fs
+alter @vdp[pulse] = [ $&f1 $&f2 0 2u 1n 1 2 ]
+tran 2n 2u
 let vin = v(inp) - v(inn)
 let vla = v(la_outp) - v(la_outn)
 let vinp = 1e6
 let vinm = 1e6
-meas dc vinp find vin when vla=20m
-meas dc vinm find vin when vla=-20m
+meas tran vinp find vin when vla=20m
+meas tran vinm find vin when vla=-20m
 if abs(vinp) > 1
-  echo "dcoc_step: the output does not reach +20 mV in the fine sweep; no figure is printed"
+  echo "dcoc_step: the output does not reach +20 mV in the fine ramp; no figure is printed"
   quit 1
 end
 if abs(vinm) > 1
-  echo "dcoc_step: the output does not reach -20 mV in the fine sweep; no figure is printed"
+  echo "dcoc_step: the output does not reach -20 mV in the fine ramp; no figure is printed"
   quit 1
 end
 let a0 = 40m / (vinp - vinm)

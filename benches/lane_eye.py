@@ -165,10 +165,16 @@ def edge_times(t, v, vdd, t_from, t_to):
     return max(rise), max(fall)
 
 
-def measure(path, bits, ui, settle, max_delay_ui=4.0):
+def measure(path, bits, ui, settle, max_delay_ui=4.0, skip=0):
+    """The figures of one file. The measured window is one pattern period
+    from settle periods and skip bits after t = 0 (time 0 at bit 0 of the
+    pattern); with skip bits the pattern is read from its bit skip on."""
     t, dout, la, sup = read_lane_wave(path)
     n = len(bits)
-    t_start = settle * n * ui
+    if not 0 <= skip < n:
+        raise EyeError(f"skip of {skip} bits: expected 0 to {n - 1}")
+    bits = np.roll(np.asarray(bits), -skip)
+    t_start = (settle * n + skip) * ui
     win = (t >= t_start) & (t <= t_start + n * ui)
     if not np.any(win):
         raise EyeError(f"{path}: no sample in the measured period")
@@ -199,6 +205,7 @@ def main(argv=None):
     ap.add_argument("--bits", default=str(Path(__file__).resolve().parent.parent / "tests/cases/prbs7.txt"))
     ap.add_argument("--ui", type=float, default=800e-12, help="bit period, s")
     ap.add_argument("--settle", type=int, default=2, help="pattern periods left to settle")
+    ap.add_argument("--skip-bits", type=int, default=0, help="bits left to settle after those periods")
     ap.add_argument("--max-delay-ui", type=float, default=4.0)
     a = ap.parse_args(argv)
     out = []
@@ -211,7 +218,7 @@ def main(argv=None):
             wave = Path(name)
             if not wave.is_absolute() and os.environ.get("SIGNOFF_DIR"):
                 wave = Path(os.environ["SIGNOFF_DIR"]) / wave
-            for k, v in measure(wave, bits, a.ui, a.settle, a.max_delay_ui).items():
+            for k, v in measure(wave, bits, a.ui, a.settle, a.max_delay_ui, a.skip_bits).items():
                 out.append(f"{k}_{tag} = {v:.4f}")
     except EyeError as e:
         # every case or none: a figure is printed only when all could be measured

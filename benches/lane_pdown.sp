@@ -5,6 +5,10 @@
 * pd high from the start: tpd = 1, its fall beyond the run; cal low
 .param tpd=1 tpdt=1 tcal=0
 .include $ROOT/benchlib/lane.spice
+* operating points by Newton and then source stepping: the lane's took a
+* gmin-stepping homotopy every time (about 3 s), source stepping about 1 s,
+* to the same solution (design notes, item 109)
+.option gminsteps=0
 Ipd 0 pd dc {iavg}
 .control
 set num_threads=1
@@ -17,7 +21,7 @@ save i(Vla) dout la_outp la_outn
 * (its value stays 1e6), prints no figure
 * case 1: dark, pd high: the LA's current from vdd_la (the reference and the
 * flip-flop have supplies of their own) and dout
-tran 2n 2u
+tran 10n 2u
 let ila = 1e6
 let vdo = 1e6
 let vd1 = 1e6
@@ -41,7 +45,7 @@ set dout_pd = "$&vdo"
 * and the outputs' common mode
 alterparam tpd=0
 reset
-tran 2n 2u
+tran 10n 2u
 let vla = v(la_outp) - v(la_outn)
 let vcm = (v(la_outp) + v(la_outn)) / 2
 let vdk = 1e6

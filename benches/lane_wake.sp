@@ -5,10 +5,19 @@
 * pd falls at tpdt (1 ns edge, through 1 kohm) once tpd = 1 below
 .param tpd=0 tpdt=2u tcal=1
 .include $ROOT/benchlib/lane.spice
+* operating points by Newton and then source stepping: the lane's took a
+* gmin-stepping homotopy every time (about 3 s), source stepping about 1 s,
+* to the same solution (design notes, item 109)
+.option gminsteps=0
 Ipd 0 pd dc {iavg}
-* a differential current into the LA's inputs (xdut.fe_outp and fe_outn), 0
-* but in the DC sweeps that read the LA's DC gain
-Ila xdut.fe_outn xdut.fe_outp dc 0
+* a differential current into the LA's inputs (xdut.fe_outp and fe_outn): 0
+* in the operating points, and in the transients that read the LA's DC gain
+* a ramp from ila0 to ila1 over 2 us. Slow ramps in place of DC sweeps: a DC
+* sweep of the lane took a gmin-stepping homotopy at every point (3 s each,
+* 184 points at tt), a transient step takes milliseconds, and the 2 us ramp
+* is quasi-static for an LA of over 1 GHz with the DCOC off
+.param ila0=0 ila1=0
+Ila xdut.fe_outn xdut.fe_outp dc 0 pwl(0 {ila0} 2u {ila1})
 * In the dark at trim code 0. Figures:
 *   lane_wake_us   from pd's fall until v(la_outp,la_outn) is within 1 mV of
 *                  the operating point with pd low (cal low), referred to the
@@ -28,66 +37,77 @@ save la_outp la_outn xdut.fe_outp xdut.fe_outn vdd_la i(Vdd) i(Vla) xdut.xla.hol
 * output followers, read back at its input nodes ----
 * coarse: where the output crosses zero, and its saturated swing. Ila maps
 * to the input read back linearly (the followers' output resistance), so the
-* crossing in the input gives the current about which the next sweep runs
-dc Ila -200u 200u 4u
+* crossing in the input gives the current about which the next ramp runs.
+* Ila at time t is ila0 + (ila1 - ila0) t / 2 us; sl is the largest slope of
+* the output against Ila, V/A
+alterparam ila0=-200u
+alterparam ila1=200u
+reset
+tran 2n 2u
 let vin = v(xdut.fe_outp) - v(xdut.fe_outn)
 let vla = v(la_outp) - v(la_outn)
 let vsat = vecmax(abs(vla))
-let sl = vecmax(abs(deriv(vla)))
-* the sweep's k-th point is its start plus k steps, however many it made
-let rin = (vin[length(vin) - 1] - vin[0]) / ((length(vin) - 1) * 4u)
+let sl = vecmax(abs(deriv(vla))) * 2u / 400u
+let rin = (vin[length(vin) - 1] - vin[0]) / 400u
 * a failed measure keeps the value it had: 1e6 marks one that found nothing
 let vx0 = 1e6
-meas dc vx0 find vin when vla=0
+meas tran vx0 find vin when vla=0
 if abs(vx0) > 1
-  echo "lane_wake: the LA's output does not cross zero in the cal-high sweep; no figure is printed"
+  echo "lane_wake: the LA's output does not cross zero in the cal-high ramp; no figure is printed"
   quit 1
 end
 if sl < 1
-  echo "lane_wake: the LA's output does not move with Ila in the cal-high sweep; no figure is printed"
+  echo "lane_wake: the LA's output does not move with Ila in the cal-high ramp; no figure is printed"
   quit 1
 end
-* medium: two coarse steps either side of the crossing, in 40 steps
+* medium: two coarse-sweep steps (4 uA) either side of the crossing
 let i0 = -200u + (vx0 - vin[0]) / rin
 let m1 = i0 - 8u
 let m2 = i0 + 8u
 set vsatv = "$&vsat"
 set m1v = "$&m1"
-dc Ila $&m1 $&m2 0.4u
+alterparam ila0=$&m1
+alterparam ila1=$&m2
+reset
+tran 2n 2u
 let vin = v(xdut.fe_outp) - v(xdut.fe_outn)
 let vla = v(la_outp) - v(la_outn)
-let sl = vecmax(abs(deriv(vla)))
-let rin = (vin[length(vin) - 1] - vin[0]) / ((length(vin) - 1) * 0.4u)
+let sl = vecmax(abs(deriv(vla))) * 2u / 16u
+let rin = (vin[length(vin) - 1] - vin[0]) / 16u
 let vx1 = 1e6
-meas dc vx1 find vin when vla=0
+meas tran vx1 find vin when vla=0
 if abs(vx1) > 1
-  echo "lane_wake: the LA's output does not cross zero in the medium sweep; no figure is printed"
+  echo "lane_wake: the LA's output does not cross zero in the medium ramp; no figure is printed"
   quit 1
 end
-* fine: 40 steps across three times the current that gives 20 mV at the
-* output; A0 from the inputs at which the output is +20 mV and -20 mV
+* fine: across three times the current that gives 20 mV at the output; A0
+* from the inputs at which the output is +20 mV and -20 mV
 let i1 = $m1v + (vx1 - vin[0]) / rin
 let w = 60m / sl
 let f1 = i1 - w
 let f2 = i1 + w
-let fs = w / 20
-dc Ila $&f1 $&f2 $&fs
+alterparam ila0=$&f1
+alterparam ila1=$&f2
+reset
+tran 2n 2u
 let vin = v(xdut.fe_outp) - v(xdut.fe_outn)
 let vla = v(la_outp) - v(la_outn)
 let vinp = 1e6
 let vinm = 1e6
-meas dc vinp find vin when vla=20m
-meas dc vinm find vin when vla=-20m
+meas tran vinp find vin when vla=20m
+meas tran vinm find vin when vla=-20m
 if abs(vinp) > 1
-  echo "lane_wake: the LA's output does not reach +20 mV in the fine sweep; no figure is printed"
+  echo "lane_wake: the LA's output does not reach +20 mV in the fine ramp; no figure is printed"
   quit 1
 end
 if abs(vinm) > 1
-  echo "lane_wake: the LA's output does not reach -20 mV in the fine sweep; no figure is printed"
+  echo "lane_wake: the LA's output does not reach -20 mV in the fine ramp; no figure is printed"
   quit 1
 end
 let a0 = 40m / (vinp - vinm)
 set a0v = "$&a0"
+alterparam ila0=0
+alterparam ila1=0
 
 * ---- the reference: pd low throughout, cal low ----
 alterparam tcal=0
@@ -111,7 +131,7 @@ set ilav = "$&ila_ref"
 * ---- the wake: pd high, falling at tpdt ----
 alterparam tpd=1
 reset
-tran 5n 40u
+tran 20n 40u
 let vla = v(la_outp) - v(la_outn)
 let dv = abs(vla - $vrefv) / abs($a0v)
 let di = abs(i(Vdd) - $iddv) / abs($iddv)

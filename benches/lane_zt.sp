@@ -7,6 +7,10 @@
 .param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0
 .param tpd=0 tpdt=1 tcal=0
 .include $ROOT/benchlib/lane.spice
+* operating points by Newton and then source stepping: the lane's took a
+* gmin-stepping homotopy every time (about 3 s), source stepping about 1 s,
+* to the same solution (design notes, item 109)
+.option gminsteps=0
 .include $ROOT/benchlib/la_input.spice
 Ipd 0 pd dc {iavg} ac 1
 * the second copy: photodiode, front end, la_input on a supply of its own,

@@ -348,13 +348,24 @@ finding stands in ``signoff/pending``.
        2026-12-23); the two attempts before: -10.8 to -6.0 dB, -4.3 dB in
        the worst sample
    * - R10
-     - inside the lane nothing could be trimmed, and the DCOC range did not
-       cover the untrimmed front end
+     - ss_hot, dark, a new deal of mismatch samples: the front end's offset
+       (about 20 mV sigma, +13.6 mV systematic) and S1's (about 5.8 mV)
+       against a +-60 mV DCOC range; the front end's outputs are no lane
+       pins, so a tester could not read the offset to trim it
      - serious
-     - a pin ``cal`` and the lane trim
-     - the lane's row ``lane_trim``
-     - open: the limiting amplifier and the lane are not built in this
-       landing (later work beyond the specification)
+     - a pin ``cal`` (the DCOC's integrator held at its balance point, its
+       correction off); the trim procedure reads v(la_outp, la_outn) and
+       runs the front end's search on it (``trim/lane.py``); the DCOC
+       corrects what is left
+     - project rows ``lane_residual`` (at most 1 mV at the LA's input),
+       ``lane_dark_dout`` and ``lane_trim_eye_7u5`` on ``lane_trim``, 30
+       samples at ss_cold and ss_hot; the range, ``dcoc_residual`` at +-60
+       mV on ``dcoc_step`` (every corner); tests/test_lane_trim.py
+     - met: residual at most 0.248 mV, dout 0.000 V, eye
+       0.732 UI least (60 samples); dcoc_residual 0.061 mV worst
+       (ff_hot) (LA schematic, extracted front end; ``signoff sim
+       signoff/rx_frontend.toml lane_trim`` and ``dcoc_step --corner C``,
+       2026-12-23)
    * - R11
      - every corner: a filtered supply for the feeds alone would cut their
        Vsg by the drop and halve ib1, and give the gate and the source
@@ -398,12 +409,44 @@ finding stands in ``signoff/pending``.
        mV pooled, ss_cold; 9.67 mV at ss_hot (merged extraction, 2026-12-23;
        design notes, item 78)
    * - R14
-     - the LA's noise budget of 0.2 mVrms could not be met with its first
-       stage fixed
+     - tt: S1 (la_input's stage, fixed) and the DCOC's transconductor give
+       about 0.21 mVrms before the later stages, against a 0.2 mVrms budget
      - serious
      - the budget is 0.3 mVrms, carried into the lane's sensitivity
-     - the lane's row ``la_noise``
-     - open: the limiting amplifier is not built in this landing
+     - project rows ``la_noise`` on ``la_noise`` (every corner) and
+       ``lane_sensitivity`` on ``lane_model`` (every corner)
+     - open: la_noise 0.317 (ss_cold) to 0.601 mVrms (ff_hot), 0.392 at tt,
+       unmet after three recorded attempts (design notes, items 93 and
+       101), in ``signoff/pending`` with its best figure; S1 was 35 % of the
+       noise power at tt (0.23 mVrms; the design before the DCOC's redesign,
+       design notes, item 101), since its gain is about 1, not the plan's
+       1.8. lane_sensitivity met: -20.8 (ss_cold) to -18.85 dBm
+       (ff_hot) against -18 dBm (LA schematic, extracted front end, the
+       model's PRBS15 eye; ``signoff sim ... la_noise`` and ``lane_model
+       --corner C``, 2026-12-23)
+   * - speed and lane review, lesser 1
+     - at 7.5 uA the eye is about 8 mVpp, so the 1 mV residual moves each
+       crossing by about 58 ps
+     - lesser
+     - the 7.5 uA eye runs in every mismatch sample after the lane trim
+     - project row ``lane_trim_eye_7u5`` (at least 0.5 UI) on ``lane_trim``,
+       30 samples at ss_cold and ss_hot; ``lane_dout_eye_7u5`` on
+       ``lane_eye`` (every corner, trim code 0)
+     - met: 0.732 to 0.981 UI over the 60 samples; 0.850 to
+       0.982 UI over the corners (LA schematic, extracted front end;
+       ``signoff sim`` of lane_trim and lane_eye, 2026-12-23)
+   * - speed and lane review, lesser 2
+     - with the DCOC parking la_out at zero, a plain converter leaves dout at
+       its threshold in the dark (mid-rail in ngspice, chatter on silicon)
+     - lesser
+     - the converter's built-in offset: its pair's width ratio (MNca a sixth
+       of MNcb), so that xo rests low at la_out = 0 (design notes, item 106)
+     - project rows ``lane_rest_dout`` and ``lane_pd_dout`` on
+       ``lane_pdown`` (every corner) and ``lane_dark_dout`` on
+       ``lane_trim`` (60 samples); planted fault ``conv_offset_swapped``
+       (the pair's widths swapped) fails ``lane_rest_dout``
+     - met: dout at most 0.0002 V in the dark and in pd (ff_hot), 0.000
+       V in the 60 samples (LA schematic, extracted front end, 2026-12-23)
    * - speed and lane review, lesser 3
      - the merge's 5 % tolerance on times exceeded a tenth of
        ``hold_time``'s margin, and a delay set by a current ratio should not

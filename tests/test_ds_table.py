@@ -140,3 +140,40 @@ def test_header_names_its_runs(tmp_path, config):
     text = ds_table.table(ds_table.load_rows(config), vals, "the runs of a clean clone")
     assert "the runs of a clean clone; edit neither by hand." in text.splitlines()[1]
     assert "datasheet-runs" not in text
+
+
+def test_bench_filter_keeps_those_rows_alone(tmp_path, config):
+    # only dark's row: gain and sens have no values here and are left out
+    vals = write(tmp_path, "v.csv", "row,where,value,unit,netlist\n"
+                 "spread,\"ss_cold, sigma of 30 samples\",15.7,mV,schematic\n"
+                 "spread,\"ss_hot, sigma of 30 samples\",16.9,mV,schematic\n")
+    out = tmp_path / "t.rst"
+    assert ds_table.main(["--out", str(out), "--config", str(config), "--benches", "dark", str(vals)]) == 0
+    assert rows_of(out.read_text()) == [("spread", "15.7", "-", "16.9", "extracted")]
+
+
+def test_bench_filter_still_fails_on_other_rows_and_missing_values(tmp_path, config):
+    out = tmp_path / "t.rst"
+    # a value of a row outside the benches named: unknown
+    vals = write(tmp_path, "v.csv", GOOD)
+    assert ds_table.main(["--out", str(out), "--config", str(config), "--benches", "dark", str(vals)]) == 1
+    # a bench named whose row has no value
+    vals = write(tmp_path, "w.csv", "row,where,value,unit,netlist\ngain,tt,60.1,dBohm,schematic\n")
+    assert ds_table.main(["--out", str(out), "--config", str(config), "--benches", "ac,dark", str(vals)]) == 1
+    # a bench with no row at all
+    assert ds_table.main(["--out", str(out), "--config", str(config), "--benches", "nobench", str(vals)]) == 1
+
+
+def test_lane_rows_name_the_la_schematic(tmp_path):
+    rows = ds_table.load_rows()
+    lane = [r for r in rows.values() if r["figure"].split(".")[0] in ("lane_eye", "la_ac", "dcoc_step")]
+    assert lane
+    for r in lane:
+        assert "LA schematic" in ds_table.SOURCE[r["figure"].split(".")[0]]
+
+
+def test_tt_cases_equal_to_four_digits_print_once():
+    s = ds_table.summary([("tt", 46.91621), ("tt", 46.91625), ("ss_cold", 52.6)])
+    assert s == ("46.92", "46.92", "52.6")
+    s = ds_table.summary([("tt", 46.9), ("tt iavg=300u", 47.3), ("ss_cold", 52.6)])
+    assert s == ("46.9", "46.9 to 47.3", "52.6")

@@ -1,5 +1,7 @@
 """lane_pdown, lane_power and lane_eye deck arithmetic on ideal stand-ins with known answers."""
+import shlex
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -121,8 +123,12 @@ def test_lane_eye_deck_and_post(tmp_path, monkeypatch, capsys):
     p, _ = run(tmp_path, standin("lane_eye.sp", EYE + pwl, after="Rpat"))
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    cases = [x for t in ("7u5", "37u5", "300u") for x in ("--case", f"{t}:lane_eye_{t}.txt")]
-    assert lane_eye.main(cases) == 0
+    # the post's arguments as the configuration gives them
+    cfg = tomllib.loads((ROOT / "signoff/rx_frontend.toml").read_text())
+    post = next(b["post"] for b in cfg["bench"] if b["name"] == "lane_eye")
+    args = shlex.split(post)[2:]
+    assert "--case" in args
+    assert lane_eye.main(args) == 0
     f = {l.split(" = ")[0]: float(l.split(" = ")[1]) for l in capsys.readouterr().out.splitlines()}
     for tag, iavg in (("7u5", 7.5e-6), ("37u5", 37.5e-6), ("300u", 300e-6)):
         assert f[f"dout_eye_ui_{tag}"] == pytest.approx(1.0, abs=0.005)

@@ -28,7 +28,7 @@ def transitions(bits, delay, periods=4):
     return out
 
 
-def pwl_trace(bits, vdd, delay, jitter=None, rise=100e-12, fall=100e-12, slow=None, step=1e-12):
+def pwl_trace(bits, vdd, delay, jitter=None, rise=100e-12, fall=100e-12, slow=None, step=4e-12):
     """dout as straight ramps between 0 and vdd (0-100 % in `rise` or `fall`),
     each centred on its crossing time: the boundary plus jitter(i) UI for the
     i-th transition; `slow` maps a transition's index to its own ramp time."""
@@ -48,7 +48,7 @@ def pwl_trace(bits, vdd, delay, jitter=None, rise=100e-12, fall=100e-12, slow=No
     return t, np.interp(t, tp, vp)
 
 
-def nrz(bits, amp, delay, edge=150e-12, levels=None, step=1e-12):
+def nrz(bits, amp, delay, edge=150e-12, levels=None, step=4e-12):
     """la_out: +-amp (or each bit's own level) with straight edges."""
     lv = np.where(np.asarray(bits) == 1, amp, -amp).astype(float) if levels is None else np.asarray(levels, float)
     pts = [(0.0, lv[-1])]
@@ -146,7 +146,7 @@ def test_short_window_fails():
 
 
 def test_no_crossing_fails():
-    t = np.arange(0.0, T_END, 1e-12)
+    t = np.arange(0.0, T_END, 4e-12)
     with pytest.raises(EyeError):
         lane_eye.horizontal_eye(t, np.full_like(t, 0.01), BITS, UI, T_START, 0.9)
 
@@ -262,7 +262,7 @@ def test_flat_la_out_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_stuck_dout_fails(tmp_path, monkeypatch, capsys):
-    t = np.arange(0.0, T_END, 1e-12)
+    t = np.arange(0.0, T_END, 4e-12)
     write(tmp_path, t, 1e-3 * np.sin(t / 1e-9), nrz(BITS, 0.2, 0.9 * UI), 1.8, "a.txt")
     rc, out = run_cli(tmp_path, monkeypatch, capsys, "37u5:a.txt")
     assert rc != 0 and " = " not in out
@@ -289,3 +289,35 @@ def test_bad_case_argument_fails(tmp_path, monkeypatch, capsys):
     good_file(tmp_path)
     rc, out = run_cli(tmp_path, monkeypatch, capsys, "a.txt")
     assert rc != 0 and " = " not in out
+
+
+# ---- a window that starts some bits into the pattern ----
+
+@pytest.mark.parametrize("settle, skip", [(2, 0), (0, 16), (1, 100)])
+def test_skipped_bits_read_the_rotated_pattern(tmp_path, settle, skip):
+    # boundaries moved by +0.1 and -0.1 UI in turn: 0.8 UI wherever the
+    # window starts, since the pattern is read from the window's first bit
+    t, v = pwl_trace(BITS, 1.8, delay=1.2 * UI, jitter=lambda idx: 0.1 if idx % 2 else -0.1)
+    f = write(tmp_path, t, v, nrz(BITS, 0.2, 0.9 * UI), 1.8)
+    r = lane_eye.measure(f, BITS, UI, settle, skip=skip)
+    assert r["dout_eye_ui"] == pytest.approx(0.8, abs=0.002)
+    assert r["la_swing_mv"] == pytest.approx(400.0, abs=0.5)
+
+
+def test_skip_without_rotating_the_pattern_reads_closed(tmp_path):
+    # the window 16 bits in, measured against the pattern from its bit 0
+    # (skip counted in the time alone, as a settle of 16 bits would be):
+    # wrong bits at the eye centre, a closed eye
+    t, v = pwl_trace(BITS, 1.8, delay=1.2 * UI)
+    f = write(tmp_path, t, v, nrz(BITS, 0.2, 0.9 * UI), 1.8)
+    good = lane_eye.measure(f, BITS, UI, 0, skip=16)["dout_eye_ui"]
+    h, _, faults = lane_eye.horizontal_eye(*lane_eye.read_lane_wave(f)[:2], BITS, UI, 16 * UI, 0.9)
+    assert good == pytest.approx(1.0, abs=0.002)
+    assert h == 0.0 and faults
+
+
+@pytest.mark.parametrize("skip", [-1, N])
+def test_skip_out_of_range_fails(tmp_path, skip):
+    f = good_file(tmp_path)
+    with pytest.raises(EyeError):
+        lane_eye.measure(f, BITS, UI, 0, skip=skip)

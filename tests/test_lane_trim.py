@@ -32,6 +32,7 @@ Rhp hp 0 1k
 Bla la_outp 0 v = 0.6 + 0.25 * tanh(gain * (tcal * (v(xdut.fe_outp) - v(xdut.fe_outn)) + (1 - tcal) * ((v(xdut.fe_outp) - v(xdut.fe_outn)) / k + v(hp))) / 0.25)
 Vln la_outn 0 0.6
 Bd dout 0 v = 1.8 * (v(la_outp) - v(la_outn) > 0.05 ? 1 : 0)
+Vla vdd_la 0 1.8
 .end
 """
 
@@ -72,7 +73,7 @@ def test_whole_procedure_known_lane(tmp_path, raw, gain, code, la_in):
     assert "alterparam tcal=1" in log and "alterparam tcal=0" in log
     assert "alterparam iavg=7.5e-06" in log
     wave = (tmp_path / lane.EYE_FILE).read_text().split("\n")[0].split()
-    assert len(wave) == 4 and float(wave[0]) == pytest.approx(101.6e-9, rel=1e-3)
+    assert len(wave) == 6 and float(wave[0]) == pytest.approx(lane.EYE_FROM_NS * 1e-9, rel=1e-3)
 
 
 def test_dout_high_in_the_dark_is_read(tmp_path):
@@ -159,3 +160,61 @@ def test_main_unknown_argument_fails():
     p = subprocess.run([sys.executable, "-m", "trim", "--nokit"], cwd=ROOT,
                        capture_output=True, text=True)
     assert p.returncode == 1 and "--nokit" in p.stderr
+
+
+# ---- the 7.5 uA eye, measured as the lane eye bench measures it ----
+
+UI = lane.EYE_UI
+
+
+def eye_file(tmp_path, jitter, invert=False, vdd=1.8, name="eye.txt"):
+    """dout reproducing PRBS7 with 60 ps edges, delayed 1.3 UI; the i-th
+    transition moved by jitter(i) UI; from EYE_FROM_NS to EYE_STOP_NS, in the
+    lane eye bench's six columns."""
+    import numpy as np
+    text = [ln for ln in lane.BITS.read_text().splitlines() if not ln.lstrip().startswith("#")]
+    bits = [int(c) for c in "".join("".join(text).split())]
+    n = len(bits)
+    pts, level, i = [(0.0, bits[-1])], bits[-1], 0
+    for p in range(4):
+        for k in range(n):
+            if bits[k] != bits[k - 1]:
+                tc = (p * n + k + 1.3 + jitter(i)) * UI
+                pts += [(tc - 30e-12, level), (tc + 30e-12, bits[k])]
+                level, i = bits[k], i + 1
+    tp, vp = np.array(pts).T
+    t = np.arange(lane.EYE_FROM_NS * 1e-9, lane.EYE_STOP_NS * 1e-9, 5e-12)
+    v = np.interp(t, tp, vp)
+    if invert:
+        v = 1 - v
+    f = tmp_path / name
+    np.savetxt(f, np.column_stack([t, vdd * v, t, 0.4 * v - 0.2, t, np.full_like(t, vdd)]), fmt="%.9e")
+    return f
+
+
+def test_eye_opening_known_spread(tmp_path):
+    # crossings at +0.15 and -0.05 UI in turn: a spread of 0.2 UI, 0.8 UI open
+    f = eye_file(tmp_path, lambda i: 0.15 if i % 2 else -0.05)
+    assert lane.eye_opening_ui(f) == pytest.approx(0.8, abs=0.01)
+    f = eye_file(tmp_path, lambda i: 0.0)
+    assert lane.eye_opening_ui(f) == pytest.approx(1.0, abs=0.01)
+
+
+def test_eye_of_an_inverted_dout_is_closed(tmp_path):
+    # dout the pattern's complement: every edge of the wrong sense reads 0
+    f = eye_file(tmp_path, lambda i: 0.0, invert=True)
+    assert lane.eye_opening_ui(f) == 0.0
+
+
+def test_eye_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(lane.EyeError):
+        lane.eye_opening_ui(tmp_path / "none.txt")
+    f = eye_file(tmp_path, lambda i: 0.0)
+    lines = f.read_text().splitlines()
+    f.write_text("\n".join(lines[:100] + ["1.0e-7 x 1.0e-7 0 1.0e-7 1.8"] + lines[100:]) + "\n")
+    with pytest.raises(lane.EyeError):
+        lane.eye_opening_ui(f)
+    # four columns (the file without vdd_la) is refused
+    f.write_text("\n".join(" ".join(l.split()[:4]) for l in lines) + "\n")
+    with pytest.raises(lane.EyeError):
+        lane.eye_opening_ui(f)

@@ -15,6 +15,18 @@ SOURCE = {
     "model": "model",
     "logic": "RTL, Icarus",
     "flow": "routed, OpenROAD",
+    # the lane: the LA from its schematic, behind the extracted front end or,
+    # for its own benches, the extracted out_buffer and bias_tree
+    "lane_eye": "LA schematic, extracted front end",
+    "lane_pdown": "LA schematic, extracted front end",
+    "lane_power": "LA schematic, extracted front end",
+    "lane_wake": "LA schematic, extracted front end",
+    "lane_zt": "LA schematic, extracted front end",
+    "lane_trim": "LA schematic, extracted front end",
+    "la_ac": "LA schematic",
+    "la_noise": "LA schematic",
+    "dcoc_step": "LA schematic",
+    "lane_model": "model, LA schematic",
 }
 SOURCE_DEFAULT = "extracted"   # the extracted macro (the block benches: the extracted leaves)
 
@@ -83,7 +95,8 @@ def summary(values):
     at_tt = [v for w, v in values if w.split(",")[0].split(" ")[0] == "tt" and "sample" not in w]
     if not at_tt:
         typ = "-"
-    elif min(at_tt) == max(at_tt):
+    elif num(min(at_tt)) == num(max(at_tt)):
+        # one figure where tt's cases agree to the printed digits
         typ = num(at_tt[0])
     else:
         typ = f"{num(min(at_tt))} to {num(max(at_tt))}"
@@ -122,9 +135,15 @@ def condition(spec):
     return "; ".join(parts)
 
 
-def table(rows, values, runs="the runs of make datasheet-runs"):
+def table(rows, values, runs="the runs of make datasheet-runs", benches=None):
     """The RST list-table, rows in the configuration's order; `runs` names
-    the runs that the values come from."""
+    the runs that the values come from. With `benches`, only the rows whose
+    figures those benches print; a value of any other row still fails."""
+    if benches is not None:
+        unknown = sorted(b for b in benches if not any(r["figure"].split(".")[0] == b for r in rows.values()))
+        if unknown:
+            raise TableError(f"benches with no row in the configuration: {', '.join(unknown)}")
+        rows = {n: r for n, r in rows.items() if r["figure"].split(".")[0] in benches}
     unknown = sorted(set(values) - set(rows))
     if unknown:
         raise TableError(f"values of rows the configuration doesn't know: {', '.join(unknown)}")
@@ -172,11 +191,13 @@ def main(argv=None):
     ap.add_argument("--config", default=str(CONFIG))
     ap.add_argument("--runs", default="the runs of make datasheet-runs",
                     help="the runs that the values come from, for the table's header")
+    ap.add_argument("--benches", help="only these benches' rows, with commas between them")
     ap.add_argument("values", nargs="+")
     args = ap.parse_args(argv)
+    benches = args.benches.split(",") if args.benches else None
     # fail on any row without a value and any value that can't be read
     try:
-        text = table(load_rows(args.config), read_values(args.values), args.runs)
+        text = table(load_rows(args.config), read_values(args.values), args.runs, benches)
     except TableError as e:
         print(f"ds_table: {e}", file=sys.stderr)
         return 1

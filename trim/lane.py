@@ -16,6 +16,7 @@ After the trim, with `cal` low, the session reads in the dark the DCOC's
 residual referred to the LA input (la_out's DC level over the LA's midband
 gain, both at that operating point) and dout's rest level, then runs the PRBS7
 eye at 7.5 uA average and measures dout's horizontal eye."""
+import importlib.util
 import os
 from pathlib import Path
 
@@ -33,12 +34,23 @@ LA_IN_MV = "(v(xdut.fe_outp) - v(xdut.fe_outn)) * 1000"
 # or more), with the unit ac current into the photodiode node
 F_MID = 10e6
 GAIN_MID = ("mag((v(la_outp) - v(la_outn)) / (v(xdut.fe_outp) - v(xdut.fe_outn)))")
-# the 7.5 uA eye: one PRBS7 period (101.6 ns) to settle from the operating point
-# at the average current, the next measured, 4 bits more for the delay
+# the 7.5 uA eye, as the lane eye bench runs it: 16 bits settle from the
+# operating point at the average current, the next 127 (one PRBS7 period,
+# read from its bit 16) are measured, 5 bits more for the delay; the file
+# starts two UI before the window. The largest step is 50 ps (the bench's
+# 20 ps): the opening moved by 0.001 UI at tt (lane_eye's deck, 7.5 uA), the
+# edges' 20-80 % times, which this eye does not use, by 20 ps
 EYE_IAVG = 7.5e-6
-EYE_STOP_NS = 2 * 101.6 + 3.2
-EYE_FROM_NS = 101.6
+EYE_UI_NS = 0.8
+EYE_BITS = 127
+EYE_SKIP = 16
+EYE_STOP_NS = (EYE_SKIP + EYE_BITS + 5) * EYE_UI_NS
+EYE_FROM_NS = (EYE_SKIP - 2) * EYE_UI_NS
+EYE_MAX_STEP_PS = 50
 EYE_FILE = "lane_eye_7u5.txt"
+EYE_UI = 800e-12
+BITS = ROOT / "tests" / "cases" / "prbs7.txt"
+LANE_EYE = ROOT / "benches" / "lane_eye.py"
 # the cells that $SIGNOFF_NETLIST holds in place of the fixture's own includes
 NETLIST_CELLS = ("rx_frontend", "limiting_amp")
 FROM_NETLIST = ("$ROOT/spice/rx_frontend.spice", "$ROOT/build/limiting_amp.spice")
@@ -90,6 +102,10 @@ def deck_text(header, netlist, root=ROOT, pdk_root=None):
         ".param iavg=0 er=5",
         ".param tm0=0 tm1=0 tm2=0 tm3=0 tm4=0 ts=0",
         ".param tpd=0 tpdt=1 tcal=0",
+        "* operating points by Newton and then source stepping: the lane's took a",
+        "* gmin-stepping homotopy every time (about 3.8 s at ss_cold), source",
+        "* stepping about 1 s, to the same la_out (7 digits, ss_cold, cal high and low)",
+        ".option gminsteps=0",
         fixture_text(root, pdk_root),
         f".include {PATTERN}",
         "Bpd 0 pd i = 2*iavg/(er+1) * (1 + (er-1)*v(pat))",
@@ -121,15 +137,17 @@ class Lane:
         la_out = self.s.op_value(LA_OUT_MV)
         la_in = self.s.op_value(LA_IN_MV)
         gain = self.s.value(f"ac lin 1 {F_MID:g} {F_MID:g}", GAIN_MID, "trim_gain")
-        dout = self.s.value("tran 0.1n 100n", "v(dout)[length(v(dout)) - 1]", "trim_dout")
+        dout = self.s.value("tran 1n 100n", "v(dout)[length(v(dout)) - 1]", "trim_dout")
         return la_out, la_in, gain, dout
 
     def eye_wave(self, sign, magnitude):
-        """cal low, PRBS7 at 7.5 uA: write dout and la_out of the measured
-        window to EYE_FILE (time, v(dout), time, v(la_outp, la_outn))."""
+        """cal low, PRBS7 at 7.5 uA: write dout, la_out and vdd_la of the
+        measured window to EYE_FILE (time, v(dout), time, v(la_outp, la_outn),
+        time, v(vdd_la)), the lane eye bench's columns."""
         self.set(sign, magnitude, 0, EYE_IAVG)
-        self.s.send(f"destroy all\ntran 10p {EYE_STOP_NS:g}n {EYE_FROM_NS:g}n 20p\n"
-                    f"let trim_vla = v(la_outp) - v(la_outn)\nwrdata {EYE_FILE} v(dout) trim_vla")
+        self.s.send(f"destroy all\ntran 10p {EYE_STOP_NS:g}n {EYE_FROM_NS:g}n {EYE_MAX_STEP_PS}p\n"
+                    f"let trim_vla = v(la_outp) - v(la_outn)\n"
+                    f"wrdata {EYE_FILE} v(dout) trim_vla v(vdd_la)")
 
 
 def run(deck, command=("ngspice",), cwd=None, log=None):
@@ -152,7 +170,24 @@ class EyeError(RuntimeError):
     """The 7.5 uA eye's waveform can't be measured."""
 
 
+def _lane_eye():
+    """The lane eye bench's measurement (benches/lane_eye.py) as a module."""
+    spec = importlib.util.spec_from_file_location("lane_eye_measure", LANE_EYE)
+    if spec is None or not LANE_EYE.is_file():
+        raise EyeError(f"the lane eye measurement {LANE_EYE} is missing")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
 def eye_opening_ui(path):
-    """dout's horizontal eye at vdd_la/2, in UI, from EYE_FILE (the lane eye
-    bench's measurement, benches/lane_eye.py)."""
-    raise EyeError("the lane eye measurement is not wired in yet")
+    """dout's horizontal eye at vdd_la/2, in UI, from EYE_FILE, measured as
+    the lane eye bench measures it (benches/lane_eye.py): 0 on a missed or
+    extra edge or a wrong bit; a file it can't read raises EyeError."""
+    mod = _lane_eye()
+    try:
+        bits = mod.read_bits(BITS)
+        figures = mod.measure(Path(path), bits, EYE_UI, 0, skip=EYE_SKIP)
+    except mod.EyeError as e:
+        raise EyeError(str(e)) from None
+    return figures["dout_eye_ui"]

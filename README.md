@@ -1,4 +1,4 @@
-# rx_frontend: a SKY130 optical receiver front end
+# rx_frontend and rx_lane: a SKY130 optical receiver front end and its lane
 
 A hard macro for chip-to-chip optical I/O on SKY130: one photodiode in, a
 differential pair of source-follower outputs to a limiting amplifier, 56 dBohm
@@ -7,6 +7,17 @@ production offset trim on six static pins and a lane power-down pin `pd`.
 Supply 1.62 to 1.98 V, 0 to 100 C, average photocurrent 30 to 300 uA. The
 macro is drawn (247.0 x 192.3 um) and comes with its LEF (written by Magic
 from the layout) and a Verilog view of its ports (`views/rx_frontend.v`).
+
+Behind it, the lane: `rx_lane` (`spice/rx_lane.spice`) puts the front end in
+front of a matching limiting amplifier, `limiting_amp`
+(`cells/limiting_amp.sch`), so that light goes in and data comes out: `dout`
+is CMOS on the LA's own supply `vdd_la`, and `la_outp`, `la_outn` are its CML
+outputs (about 0.4 V differential). The LA has a DC offset cancellation loop
+(DCOC) whose correction a pin `cal` switches off, so that a tester trims the
+front end and the LA together through the front end's trim pins while
+reading the LA's output; `pd` switches both blocks off. The LA is a
+schematic, simulated with junction areas and estimated wire loads behind
+the drawn front end; it is not drawn yet.
 
 The input core is a capacitor cross-coupled gm-boosted common-gate /
 common-source pair with a modified floating bias (after Jalali, Nabavi,
@@ -38,13 +49,30 @@ MOS and MIM capacitance), for supply rejection.
                        +--------------------------------------------------------+
 ```
 
+The lane (`rx_lane`; the LA from its schematic):
+
+```
+ light       rx_frontend          limiting_amp (cells/limiting_amp.sch, on vdd_la)
+ in ------> (drawn macro) --outp--> S1 (la_input's PMOS pair) -> PMOS followers -> S2..S5 (lvt NMOS,
+             m0..m4, s   --outn-->   constant-gm bias, neutralised) -> CML output stage --------> la_outp, la_outn
+             iref                     (its common mode held at 0.637 vdd_la by a loop)   |
+                                     DCOC: half divider, 15 MHz filter, weak-inversion    |
+                                       integrator (36 pF), degenerated PMOS pair into S1's loads
+                                       (cal high: its correction off, for the lane trim)  |
+                                     converter (built-in offset) -> two inverters -------------> dout
+ iref_la (20 uA) ------------------> bias mirror; pd gates every line; hold delay for the DCOC's wake
+```
+
 Leaf cells are xschem schematics in `cells/` (`tia_core`, `bias_tree`,
-`supply_filter`, `out_buffer`, `trim_dac`), each drawn by one Magic script in `layout/` that
+`supply_filter`, `out_buffer`, `trim_dac`, and the LA, `limiting_amp`, not
+drawn yet), each drawn leaf by one Magic script in `layout/` that
 sources the shared procedures of `layout/lib.tcl`; `layout/rx_frontend.tcl`
 places and wires the drawn leaves into the macro. The top level
-`spice/rx_frontend.spice` is SPICE. The bench library (`benchlib/`: the
-photodiode with its pad and bondwire, the LA's input stage, the
-whole-circuit fixture) and the benches (`benches/`) are plain ngspice decks.
+`spice/rx_frontend.spice` and the lane's `spice/rx_lane.spice` are SPICE. The
+bench library (`benchlib/`: the photodiode with its pad and bondwire, the
+LA's input stage, the whole-circuit fixture, the lane's fixture with a kit
+flip-flop at `dout`, and the LA's own source) and the benches (`benches/`)
+are plain ngspice decks.
 
 ## Results
 
@@ -119,6 +147,52 @@ power-down, and what the model must get right beyond 10 MHz), same runs:
 | ... in 30 mismatch samples | <= -15 dB | -16.25 dB | ss_hot sample 26 |
 | trim_reg's reset test on the routed netlist (`flow`) | 0 unknown outputs | 0 | |
 
+The lane's rows, the project's own (none is locked), on the LA's schematic
+(junction areas, 30 fF of estimated wire at each LA input) behind the merged
+extraction of the front end, or, for `la_ac`, `la_noise` and `dcoc_step`,
+behind two extracted `out_buffer` copies and `bias_tree`. The figures are
+from `signoff sim signoff/rx_frontend.toml BENCH --corner C`, one bench at
+one corner, and `lane_trim` over its 60 samples (2026-12-23); the datasheet's
+lane table has every row:
+
+| row | limit | worst | where | best |
+|---|---|---|---|---|
+| LA gain at 100 MHz (`la_ac`, cal high) | >= 34 dB | 37.67 dB | ff_hot | 52.62 |
+| LA upper -3 dB | >= 1.2 GHz | 1.400 GHz | ss_hot | 2.598 |
+| lane's low corner, DCOC on | <= 100 kHz | 38.37 kHz | ss_cold | 6.65 |
+| LA input noise, 10 kHz to 1 GHz (`la_noise`) | <= 0.3 mVrms | 0.601 mVrms, **unmet** | ff_hot | 0.317 |
+| DCOC step, peak over settled change (`dcoc_step`) | <= 1.1 | 1.0006 | ss_cold | 1.000 |
+| DCOC residual at +-60 mV at the LA input | <= 1 mV | 0.061 mV | ff_hot | 0.014 |
+| dout's PRBS7 eye at 7.5 uA average (`lane_eye`) | >= 0.5 UI | 0.850 UI | ss_hot | 0.982 |
+| ... at 37.5 uA | >= 0.7 UI | 0.871 UI | ss_hot | 0.985 |
+| ... at 300 uA | >= 0.7 UI | 0.886 UI | ss_hot | 0.978 |
+| la_out's vertical eye, each current | >= 300 mV | 357.2 mV | ss_cold, 7.5 uA | 439.7 |
+| la_out's limited swing, each current | 300 to 500 mV | 364.4 to 447.8 mV | ss_cold, ff_hot | |
+| dout's 20-80 % edges, each current | <= 150 ps | 59.2 ps | ss_hot | 37.7 |
+| LA power at tt, PRBS7 37.5 uA (`lane_power`) | <= 5 mW | 4.41 mW | tt | |
+| lane power at tt (front end and LA) | <= 12 mW | 9.97 mW | tt | |
+| LA supply current with `pd` high (`lane_pdown`) | <= 5 uA | 2.0 uA | ff_hot | 0.0002 |
+| dout with `pd` high, and at rest in the dark | <= 0.1 V | 0.0002 V | ff_hot | |
+| la_out's common mode in the dark | 1.0 to 1.3 V | 1.027 to 1.263 V | ss_cold, ff_hot | |
+| wake: `pd` falls to DCOC within 1 mV, supplies within 1 % (`lane_wake`) | <= 20 us | 7.60 us | ss_hot | 5.17 |
+| front end's Zt at 10 MHz into the LA, against the same circuit into la_input, `ac`'s load (`lane_zt`) | within 0.1 dB | 1.7e-6 dB | ss_cold | |
+| DCOC residual after the lane trim, 60 samples (`lane_trim`) | <= 1 mV | 0.248 mV | ss_cold sample 2 | 0.0003 |
+| dout at rest in the dark after the lane trim, 60 samples | <= 0.1 V | 0.000 V | | |
+| dout's eye at 7.5 uA after the lane trim, 60 samples | >= 0.5 UI | 0.732 UI | ss_cold sample 2 | 0.981 |
+| lane sensitivity at BER 1e-12, 0.9 A/W (`lane_model`) | <= -18 dBm | -18.85 dBm | ff_hot | -20.80 |
+| model against transistors, LA gain at 100 MHz | <= 0.5 dB | 0.035 dB | ss_hot | 0.0002 |
+
+At the supply crossings (`make lane-crossings`, outside CI, 2026-12-23),
+`vdd_la` 0.36 V above `vdd` at ss holds the LA's rows; 0.36 V below at ff,
+and ff at 1.62 V and 100 C, cut its gain to 25.9 to 31.3 dB (listed, not
+mended; design notes, item 112): keep `vdd_la` within 0.1 V of `vdd`.
+
+`la_noise` misses its budget at every corner after three recorded attempts
+(design notes, items 93 and 101): S1, la_input's stage by the plan, gives a
+gain of about 1 and 0.23 mVrms of its own at tt. It stands in
+`signoff/pending` with its best figure; the lane's sensitivity, which carries
+the LA's noise, meets its row at every corner.
+
 Each leaf and the macro sign off in a configuration of their own (kind
 analog: DRC in KLayout's and Magic's decks, LVS, extraction, one row at the
 five corners on the extracted cell, and the macro's LEF); the figures are
@@ -138,7 +212,7 @@ own, each net's capacitance summed from build/extracted/, 2026-12-23): 3.2
 fF at `in` (budget 20), 8.5 fF at `dp` and 9.1 fF at `dn` (budget 30 each,
 6 % apart, budget 10 %). Layout picture: `doc/rx_frontend_layout.png`.
 
-`signoff/pending` is empty: every row is met. M1's own Vds under its
+Every row of the front end is met. M1's own Vds under its
 cascode Mc1 holds 0.3 V at every corner (0.325 V worst, ss_cold) now that
 Mc1 has a gate line of its own, vcas1, which is ib1 plus 10 uA through a 20
 kohm poly resistor, and Rs is 215 ohm, for which Zt gave 0.7 dB and f_hi
@@ -168,10 +242,21 @@ Planted faults (`[[fault]]` in `signoff/rx_frontend.toml` and
 a decade short (fails `noise` on the transistors and `model_noise` on the
 model); one M0 and one M1 unit's drains swapped for xm1 and dp in the layout
 script (fails LVS); the sign bit left out of trim_reg's reset branch (fails `logic_reset`
-on the RTL and `logic_reset_routed` on the routed netlist). The one feedback
-amplifier is the loop that sets the trim unit's reference in `bias_tree`
+on the RTL and `logic_reset_routed` on the routed netlist). The front end's
+one feedback amplifier is the loop that sets the trim unit's reference in `bias_tree`
 (its step response is the row `ref_loop_settles`); it starts from zero
-current at every wake, and the row `wake_time` is its start-up check.
+current at every wake, and the row `wake_time` is its start-up check. The
+lane adds three planted faults, each a patch of the LA's schematic: the
+DCOC integrator's inputs swapped, so that the loop feeds back with the wrong
+sign (fails `dcoc_residual`, 87.8 mV at tt); the converter pair's widths
+swapped, so that its built-in offset has the wrong sign (fails
+`lane_rest_dout`, dout 1.8 V in the dark); the pd switch of the output
+stage's common-mode resistor stuck on (fails `lane_pd_current`, 17.4 uA)
+(each run by hand at tt on a patched copy, `signoff sim ... --corner tt`,
+2026-12-23). The DCOC's step response is the row `dcoc_peak` and its
+start-up the row `lane_wake_time`; the LA's other loop, which holds the
+output stage's common mode, has no step-response run of its own (its
+settling after `pd` falls is inside `lane_wake`'s 1 % supply window).
 
 `signoff/pending`, which `make test` prints, holds what is not met or not
 built.
@@ -202,7 +287,10 @@ flow` (trim_reg's Icarus benches and its OpenROAD flow), `make flow-plot`
 (its layout picture), `make crossings` (the block benches at the crossings),
 `make nf-mismatch` (how the kit's mismatch scales with fingers, 15 minutes),
 `make datasheet-runs` and `make datasheet-table` (the datasheet's table,
-generated into `doc/datasheet_table.rst`).
+generated into `doc/datasheet_table.rst`), `make datasheet-lane-runs` and
+`make datasheet-lane-table` (the lane's, `doc/datasheet_lane_table.rst`),
+`make lane-crossings` (the LA's `la_ac` with `vdd_la` 0.36 V above and below
+`vdd`, and at ff, 1.62 V, 100 C).
 
 `.ci/run` installs what is missing and runs `make test`; its last line is
 its wall time: 360 s on a clean clone (`git clone`, with `../shared`
@@ -230,8 +318,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Records
 
-- `doc/datasheet.rst`: the datasheet (with `doc/datasheet_table.rst`,
-  generated by `tools/ds_table.py`).
+- `doc/datasheet.rst`: the datasheet (with `doc/datasheet_table.rst` and
+  the lane's `doc/datasheet_lane_table.rst`, generated by
+  `tools/ds_table.py`).
 - `doc/design-notes.md`: each design failure met, its cause and its fix.
 - `doc/design_review.rst`: the review table: each finding of the design
   review, its failing case, severity, fix, the test or run that covers it,
