@@ -52,6 +52,10 @@ def _drop_cell_copies(lines, cells, root, depth=0):
     out = []
     for ln in lines:
         inc = _include_target(ln, root)
+        if inc is not None and not inc.is_file() and inc.stem in cells:
+            # a cell's netlist not built yet (a clean tree): the corner's holds it
+            out.append(f"* {ln.strip()}: dropped, the corner's netlist holds {inc.stem}")
+            continue
         if inc is None or not inc.is_file():
             out.append(ln)
             continue
