@@ -105,7 +105,7 @@ sign, and every printed value is judged, so a row holds the worst case.
 | PRBS7 eye at 50 uA peak-to-peak (37.5 uA average) | >= 18 mV | 36.64 mV | ff_cold | 53.35 |
 | PRBS7 eye at 300 uA average | open | 294.6 mV | ff_cold | 427.3 |
 | PRBS7 eye at 30 uA average, typical (first milestone) | open | 34.89 mV | tt | |
-| Output offset after trim, 30 samples, ss_cold and ss_hot | <= 5 mV | 2.50 mV | ss_cold sample 19 | 0.17 |
+| Output offset after trim, 30 samples, ss_cold and ss_hot, trimmed and read at the same corner | <= 5 mV | 2.50 mV | ss_cold sample 19 | 0.17 |
 | Power, typical 1.8 V (dark, code 0 and both full-scale codes) | <= 12 mW | 5.60 mW | tt | 5.57 |
 | Model against transistors, Zt at 10 MHz | <= 0.5 dB | 0.018 dB | ss_cold | 0.0017 |
 | Sensitivity at BER 1e-12, 0.9 A/W (stretch) | <= -18 dBm | -20.36 dBm | ff_hot | -21.25 |
